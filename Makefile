@@ -1,0 +1,41 @@
+# Lortile build
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# The kit's magicrc takes PDK_ROOT from the environment and otherwise looks
+# under HOME, which is empty in CI, so export it.
+export PDK_ROOT
+
+# Keep build, test and signoff in order under make -j.
+.NOTPARALLEL:
+
+.PHONY: all build test signoff characterise clean
+
+all: build test signoff
+
+# Build layouts, GDS and netlists
+# Magic reads stdin after its script, so give it none to avoid a hang.
+build:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl < /dev/null
+	tclsh design/schematic.tcl
+
+# Run the tests on the build
+test:
+	python3 -m pytest -q tests
+
+# Sign off every configuration
+# Both run even when the first fails, so each verdict is printed.
+signoff:
+	@status=0; \
+	signoff run signoff/primitives.toml || status=1; \
+	signoff run signoff/driver_pair.toml || status=1; \
+	exit $$status
+
+# Run the long forms of the benches
+characterise:
+	@echo "make characterise: no long form exists yet, nothing to run"
+
+# Remove generated files
+clean:
+	rm -rf build .pytest_cache

@@ -1,0 +1,67 @@
+# Cascode stacks
+
+# Draw input fingers under cascode fingers, the intermediate node of each
+# unit joined in metal between the rows. Each unit names its nets as
+# {source input_gate intermediate cascode_gate drain}.
+proc lortile::cascode_stack {cell args} {
+    set o [options cascode_stack {-input {nfet_01v8 1 0.15} -cascode {nfet_g5v0d10v5 1 0.5}
+        -pattern {} -units {} -bulk VSS -ring VSS -ports {} -kit {}} $args]
+    if {[dict get $o -kit] ne ""} { check_kit [dict get $o -kit] } else { check_kit $lortile::kit }
+    foreach key {-input -cascode} {
+        if {[llength [dict get $o $key]] != 3} {
+            error "lortile: cascode_stack $key must be {device w l}"
+        }
+    }
+    lassign [dict get $o -input] in_name in_w in_l
+    lassign [dict get $o -cascode] cas_name cas_w cas_l
+    set in_dev [device $in_name]
+    set cas_dev [device $cas_name]
+    if {[dict get $in_dev well] ne "" || [dict get $cas_dev well] ne ""} {
+        error "lortile: cascode_stack draws NMOS stacks only"
+    }
+    lassign [finger_size cascode_stack $in_dev $in_w $in_l] in_wn in_ln
+    lassign [finger_size cascode_stack $cas_dev $cas_w $cas_l] cas_wn cas_ln
+    set bulk [dict get $o -bulk]
+
+    # Split each unit into its input and cascode half
+    set in_units {}
+    set cas_units {}
+    set x_nets {}
+    foreach unit [pattern_units cascode_stack [dict get $o -pattern] [dict get $o -units] $bulk \
+            {source gate x cgate drain}] {
+        if {[dict get $unit kind] eq "dummy"} {
+            lappend in_units $unit
+            lappend cas_units $unit
+            continue
+        }
+        lappend in_units [dict create kind fet outer [dict get $unit source] gate [dict get $unit gate] \
+            mid [dict get $unit x] bulk $bulk]
+        lappend cas_units [dict create kind fet outer [dict get $unit drain] gate [dict get $unit cgate] \
+            mid [dict get $unit x] bulk $bulk]
+        if {[dict get $unit x] ni $x_nets} { lappend x_nets [dict get $unit x] }
+    }
+
+    begin_cell $cell
+    set pitch [expr {max([row_pitch $in_dev $in_ln $in_units], [row_pitch $cas_dev $cas_ln $cas_units])}]
+
+    # Input row with its gate side down, intermediate buses above it
+    set in_row [draw_row $in_dev $in_wn $in_ln $in_units $pitch 0 0 bottom $bulk 1]
+    set in_buses [row_buses $in_row]
+    set x_top [tcl::mathfunc::max {*}[lmap b $in_buses {expr {[lindex $b 2] eq "mid" ? [lindex $b 1] : [continue]}}]]
+
+    # Cascode row above, its gate side up, sharing the intermediate buses
+    set cas_y0 [expr {$x_top + 600}]
+    set cas_row [draw_row $cas_dev $cas_wn $cas_ln $cas_units $pitch 0 $cas_y0 top $bulk 1]
+    set cas_buses [lmap b [row_buses $cas_row] {expr {[lindex $b 2] eq "gate" ? $b : [continue]}}]
+    foreach b $in_buses {
+        if {[lindex $b 2] eq "mid"} { lappend cas_buses $b }
+    }
+    route_row $in_row $in_buses
+    route_row $cas_row $cas_buses
+
+    # Label the intermediate nets so that benches can probe them
+    set buses [concat [lmap b $in_buses {expr {[lindex $b 2] eq "gate" ? $b : [continue]}}] $cas_buses]
+    set devices [concat [row_devices $in_dev $in_wn $in_ln $in_units] [row_devices $cas_dev $cas_wn $cas_ln $cas_units]]
+    return [finish_cell cascode_stack $cell [list $in_row $cas_row] $buses [dict get $o -ring] \
+        [dict get $o -ports] $devices $x_nets]
+}

@@ -1,0 +1,458 @@
+# Device rows
+
+# A unit is two fingers that share their middle diffusion: outer, gate, mid,
+# gate, outer. Neighbouring units share the outer diffusion only where their
+# outer nets are equal; elsewhere a diffusion break at the legal spacing is
+# drawn. The gates of a unit are joined by a poly bar with one contact on the
+# gate side of the row. Outer nets and gates are routed on the gate side, mid
+# nets on the other side, each net on its own metal 2 bus.
+
+# Distances used by the row, in nm
+proc lortile::row_metrics {dev ln} {
+    set cw [rule licon.1]
+    set cg [rule licon.11]
+    set ce [rule licon.5a]
+    if {$cg + $cw + $ce < [rule poly.7]} {
+        error "lortile: the contact column is narrower than rule poly.7"
+    }
+    set mid_half [expr {$cg + $cw / 2}]
+    set metrics [dict create \
+        cw $cw ce $ce mid_half $mid_half \
+        outer_shared [expr {2 * $mid_half + $ln}] \
+        outer_free [expr {$mid_half + $ln + $cg + $cw / 2}] \
+        free_half [expr {$mid_half + $ln + $cg + $cw + [rule licon.5c]}] \
+        space [rule [dict get $dev space]] \
+        li_end [expr {[rule li.5] - $ce}] \
+        m1_end [expr {[rule met1.5] - $ce}]]
+
+    # Gate contact region, measured outward from the diffusion edge
+    set pc_near [expr {[dict get $metrics li_end] + [rule li.3] + [rule li.5]}]
+    if {$pc_near < [rule licon.14]} { set pc_near [rule licon.14] }
+    set pc_far [expr {$pc_near + [rule licon.1]}]
+    set pad_near [expr {$pc_near - [rule li.5]}]
+    set pad_far [expr {$pc_far + [rule li.5]}]
+    while {($pad_far - $pad_near) * $cw < [rule li.6] * 1000} { incr pad_far 5 }
+    dict set metrics pc_near $pc_near
+    dict set metrics pc_far $pc_far
+    dict set metrics pad_near $pad_near
+    dict set metrics pad_far $pad_far
+    dict set metrics bar_near [expr {max([rule poly.8], [rule poly.4])}]
+    dict set metrics bar_far [expr {$pc_far + [rule licon.8]}]
+    dict set metrics m1pad_near [expr {$pc_near - [rule met1.5]}]
+    dict set metrics m1pad_far [expr {$pc_far + [rule met1.5]}]
+    dict set metrics tap_half [expr {$cw / 2 + $ce}]
+    dict set metrics tap_inset [rule licon.7]
+    return $metrics
+}
+
+# Smallest pitch of a row of units, in nm
+proc lortile::row_pitch {dev ln units} {
+    set m [row_metrics $dev $ln]
+    set pitch [expr {2 * [dict get $m outer_shared]}]
+    set broken [expr {2 * [dict get $m free_half] + [dict get $m space]}]
+    for {set i 0} {$i < [llength $units] - 1} {incr i} {
+        if {[dict get [lindex $units $i] outer] ne [dict get [lindex $units [expr {$i + 1}]] outer]} {
+            set pitch [expr {max($pitch, $broken)}]
+        }
+    }
+
+    # Keep the metal beside the gate stub and the dummy bar clear
+    set m1_need [expr {2 * ([via_half] + [rule met1.2] + [rule mcon.1] / 2 + [rule met1.4])}]
+    set li_need [expr {2 * ([rule li.1] + [rule li.3])}]
+    set pitch [expr {max($pitch, $m1_need, $li_need)}]
+    return [ceil_to $pitch 10]
+}
+
+# Draw one row; side is the gate side (bottom or top) and y0 the diffusion bottom
+proc lortile::draw_row {dev wn ln units pitch x0 y0 side bulk taps} {
+    set m [row_metrics $dev $ln]
+    dict with m {}
+    set sign [expr {$side eq "bottom" ? -1 : 1}]
+    set edge [expr {$side eq "bottom" ? $y0 : $y0 + $wn}]
+    set y1 [expr {$y0 + $wn}]
+    set count [llength $units]
+    set diff [dict get $dev diff]
+    set cont [dict get $dev cont]
+
+    set columns {}
+    set gates {}
+    set dummy_bars {}
+    set left_edge {}
+    set right_edge {}
+    for {set i 0} {$i < $count} {incr i} {
+        set unit [lindex $units $i]
+        set xc [expr {$x0 + $pitch * $i + $pitch / 2}]
+        set share_left [expr {$i > 0 && [dict get [lindex $units [expr {$i - 1}]] outer] eq [dict get $unit outer]}]
+        set share_right [expr {$i < $count - 1 && [dict get [lindex $units [expr {$i + 1}]] outer] eq [dict get $unit outer]}]
+        set left [expr {$share_left ? $xc - $pitch / 2 : $xc - $free_half}]
+        set right [expr {$share_right ? $xc + $pitch / 2 : $xc + $free_half}]
+        if {$left_edge eq ""} { set left_edge $left }
+        set right_edge $right
+        rect $diff $left $y0 $right $y1
+
+        # Columns of this unit; a shared column belongs to the unit on its left
+        set lx [expr {$share_left ? $xc - $pitch / 2 : $xc - $outer_free}]
+        set rx [expr {$share_right ? $xc + $pitch / 2 : $xc + $outer_free}]
+        set fet [expr {[dict get $unit kind] eq "fet"}]
+        if {!$share_left} {
+            lappend columns [list $lx [dict get $unit outer] outer $fet]
+        } elseif {$fet} {
+            lset columns end 3 1
+        }
+        lappend columns [list $xc [dict get $unit mid] mid $fet]
+        lappend columns [list $rx [dict get $unit outer] outer $fet]
+        if {$fet} {
+            lappend gates [list $xc [dict get $unit gate]]
+        } else {
+            lappend dummy_bars [list $lx $rx]
+        }
+    }
+
+    # Gates and the poly bar that joins the two gates of a unit
+    for {set i 0} {$i < $count} {incr i} {
+        set xc [expr {$x0 + $pitch * $i + $pitch / 2}]
+        set far_end [expr {$side eq "bottom" ? $y1 + [rule poly.8] : $y0 - [rule poly.8]}]
+        foreach gx [list [expr {$xc - $mid_half - $ln}] [expr {$xc + $mid_half}]] {
+            rect poly $gx [offset $edge $sign $bar_far] [expr {$gx + $ln}] $far_end
+        }
+        rect poly [expr {$xc - $mid_half - $ln}] [offset $edge $sign $bar_near] [expr {$xc + $mid_half + $ln}] [offset $edge $sign $bar_far]
+        rect pc [expr {$xc - $cw / 2}] [offset $edge $sign $pc_near] [expr {$xc + $cw / 2}] [offset $edge $sign $pc_far]
+        rect li [expr {$xc - $cw / 2}] [offset $edge $sign $pad_near] [expr {$xc + $cw / 2}] [offset $edge $sign $pad_far]
+    }
+
+    # Contact columns with local interconnect and metal 1
+    set half_m1 [expr {$cw / 2 + [rule met1.4]}]
+    foreach column $columns {
+        lassign $column x net role routed
+        rect $cont [expr {$x - $cw / 2}] [expr {$y0 + $ce}] [expr {$x + $cw / 2}] [expr {$y1 - $ce}]
+        rect li [expr {$x - $cw / 2}] [expr {$y0 - $li_end}] [expr {$x + $cw / 2}] [expr {$y1 + $li_end}]
+        if {$routed} {
+            rect mcon [expr {$x - $cw / 2}] [expr {$y0 + $ce}] [expr {$x + $cw / 2}] [expr {$y1 - $ce}]
+            rect m1 [expr {$x - $half_m1}] [expr {$y0 - $m1_end}] [expr {$x + $half_m1}] [expr {$y1 + $m1_end}]
+        } else {
+            # Tie a dummy column to the bar on the gate side
+            rect li [expr {$x - $cw / 2}] [offset $edge $sign 0] [expr {$x + $cw / 2}] [offset $edge $sign $pad_far]
+        }
+    }
+
+    # Gate contacts of working units
+    foreach gate $gates {
+        set xc [lindex $gate 0]
+        rect mcon [expr {$xc - $cw / 2}] [offset $edge $sign $pc_near] [expr {$xc + $cw / 2}] [offset $edge $sign $pc_far]
+        rect m1 [expr {$xc - $half_m1}] [offset $edge $sign $m1pad_near] [expr {$xc + $half_m1}] [offset $edge $sign $m1pad_far]
+    }
+
+    # Bulk taps at both ends, joined to the dummy bars
+    set tap_columns {}
+    if {$taps} {
+        set tapspace [rule [dict get $dev tapspace]]
+        set lt [expr {$left_edge - $tapspace - $tap_half}]
+        set rt [expr {$right_edge + $tapspace + $tap_half}]
+        foreach tx [list $lt $rt] {
+            rect [dict get $dev tap] [expr {$tx - $tap_half}] $y0 [expr {$tx + $tap_half}] $y1
+            rect [dict get $dev tapcont] [expr {$tx - $cw / 2}] [expr {$y0 + $tap_inset}] [expr {$tx + $cw / 2}] [expr {$y1 - $tap_inset}]
+            rect li [expr {$tx - $cw / 2}] [expr {$y0 + $tap_inset - [rule li.5]}] [expr {$tx + $cw / 2}] [expr {$y1 - $tap_inset + [rule li.5]}]
+            rect mcon [expr {$tx - $cw / 2}] [expr {$y0 + $tap_inset}] [expr {$tx + $cw / 2}] [expr {$y1 - $tap_inset}]
+            rect m1 [expr {$tx - $half_m1}] [expr {$y0 + $tap_inset - [rule met1.5]}] [expr {$tx + $half_m1}] [expr {$y1 - $tap_inset + [rule met1.5]}]
+            lappend tap_columns $tx
+        }
+        foreach bar $dummy_bars {
+            lassign $bar lx rx
+            set to [expr {abs($lx - $lt) < abs($rx - $rt) ? $lt : $rt}]
+            rect li [expr {min($lx, $to) - $cw / 2}] [offset $edge $sign $pad_near] [expr {max($rx, $to) + $cw / 2}] [offset $edge $sign $pad_far]
+            rect li [expr {$to - $cw / 2}] [offset $edge $sign [expr {-$wn / 2}]] [expr {$to + $cw / 2}] [offset $edge $sign $pad_far]
+        }
+        set left_edge [expr {$lt - $tap_half}]
+        set right_edge [expr {$rt + $tap_half}]
+    } elseif {[llength $dummy_bars]} {
+        error "lortile: dummies need the bulk taps of the row"
+    }
+
+    # Well around a PMOS row and its taps
+    if {[dict get $dev well] ne ""} {
+        if {!$taps} { error "lortile: a row in an n-well needs its taps" }
+        set enclosure [rule difftap.17]
+        rect [dict get $dev well] [expr {$left_edge - $enclosure}] [expr {$y0 - $enclosure}] \
+            [expr {$right_edge + $enclosure}] [expr {$y1 + $enclosure}]
+    }
+
+    set gate_side_far [offset $edge $sign $pad_far]
+    return [dict create columns $columns gates $gates taps $tap_columns bulk $bulk \
+        left $left_edge right $right_edge side $side edge $edge sign $sign \
+        far_edge [expr {$side eq "bottom" ? $y1 : $y0}] gate_side_far $gate_side_far \
+        m1pad [dict get $m m1pad_far] m1_end [dict get $m m1_end] half_m1 $half_m1]
+}
+
+# Bus positions of a row: gate and outer nets on the gate side, mid nets beyond the far edge
+proc lortile::row_buses {row {first_gate 1000} {first_mid 600} {step 500}} {
+    set sign [dict get $row sign]
+    set gate_nets {}
+    foreach gate [dict get $row gates] {
+        set net [lindex $gate 1]
+        if {$net ni $gate_nets} { lappend gate_nets $net }
+    }
+    set outer_nets {}
+    set mid_nets {}
+    foreach column [dict get $row columns] {
+        lassign $column x net role routed
+        if {!$routed} { continue }
+        if {$role eq "outer"} {
+            if {$net ni $gate_nets && $net ni $outer_nets} { lappend outer_nets $net }
+        } elseif {$net ni $mid_nets} {
+            lappend mid_nets $net
+        }
+    }
+    set bulk [dict get $row bulk]
+    if {[llength [dict get $row taps]] && $bulk ni $gate_nets && $bulk ni $outer_nets} {
+        lappend outer_nets $bulk
+    }
+    set buses {}
+    set d $first_gate
+    foreach net [concat $gate_nets $outer_nets] {
+        lappend buses [list $net [expr {[dict get $row edge] + $sign * $d}] gate]
+        incr d $step
+    }
+    set d $first_mid
+    foreach net $mid_nets {
+        lappend buses [list $net [expr {[dict get $row far_edge] - $sign * $d}] mid]
+        incr d $step
+    }
+    return $buses
+}
+
+# Route every routed column, gate and tap of a row to its bus with metal 1 and a via
+proc lortile::route_row {row buses} {
+    set half_m1 [dict get $row half_m1]
+    set sign [dict get $row sign]
+    set edge [dict get $row edge]
+    set far [dict get $row far_edge]
+    foreach bus $buses {
+        lassign $bus net y side
+        dict set where $side,$net $y
+    }
+    foreach column [dict get $row columns] {
+        lassign $column x net role routed
+        if {!$routed} { continue }
+        if {$role eq "outer"} {
+            set key gate,$net
+            set from [expr {$edge - $sign * [dict get $row m1_end]}]
+        } else {
+            set key mid,$net
+            set from [expr {$far + $sign * [dict get $row m1_end]}]
+        }
+        if {![dict exists $where $key]} { error "lortile: no bus for net $net" }
+        set y [dict get $where $key]
+        rect m1 [expr {$x - $half_m1}] $from [expr {$x + $half_m1}] $y
+        via1_m1 $x $y
+    }
+    foreach gate [dict get $row gates] {
+        lassign $gate x net
+        set y [dict get $where gate,$net]
+        rect m1 [expr {$x - $half_m1}] [expr {$edge + $sign * [dict get $row m1pad]}] [expr {$x + $half_m1}] $y
+        via1_m1 $x $y
+    }
+    foreach x [dict get $row taps] {
+        set y [dict get $where gate,[dict get $row bulk]]
+        rect m1 [expr {$x - $half_m1}] [expr {($edge + $far) / 2}] [expr {$x + $half_m1}] $y
+        via1_m1 $x $y
+    }
+}
+
+# Draw the metal 2 buses between two x positions
+proc lortile::draw_buses {buses x1 x2} {
+    set half [expr {[via_half] + 20}]
+    foreach bus $buses {
+        lassign $bus net y
+        rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    }
+}
+
+# Turn a pattern string and unit nets into a unit list
+proc lortile::pattern_units {proc pattern unit_nets bulk {fields {source gate drain}}} {
+    set tokens [regexp -all -inline {\S+} $pattern]
+    if {[llength $tokens] == 0} {
+        error "lortile: $proc -pattern is empty"
+    }
+    if {[llength $unit_nets] % 2} {
+        error "lortile: $proc -units must pair each letter with its nets"
+    }
+    set units {}
+    foreach token $tokens {
+        if {$token eq "D"} {
+            lappend units [dict create kind dummy outer $bulk gate $bulk mid $bulk]
+            continue
+        }
+        if {![dict exists $unit_nets $token]} {
+            error "lortile: $proc -pattern names unit $token, which -units does not define"
+        }
+        set nets [dict get $unit_nets $token]
+        if {[llength $nets] != [llength $fields]} {
+            error "lortile: $proc unit $token needs the nets {$fields}"
+        }
+        set unit [dict create kind fet token $token]
+        foreach field $fields net $nets { dict set unit $field $net }
+        lappend units $unit
+    }
+    return $units
+}
+
+# Device lines of a row for the netlist
+proc lortile::row_devices {dev wn ln units} {
+    set devices {}
+    foreach unit $units {
+        set model [dict get $dev model]
+        if {[dict get $unit kind] eq "dummy"} {
+            set b [dict get $unit outer]
+            lappend devices [list $model $b $b $b $b $wn $ln] [list $model $b $b $b $b $wn $ln]
+        } else {
+            foreach finger {1 2} {
+                lappend devices [list $model [dict get $unit mid] [dict get $unit gate] \
+                    [dict get $unit outer] [dict get $unit bulk] $wn $ln]
+            }
+        }
+    }
+    return $devices
+}
+
+# Label every bus net as a port, and the ring net on the ring
+proc lortile::label_ports {ports buses ring_net ring_box} {
+    set half [expr {[via_half] + 20}]
+    set index 0
+    foreach net $ports {
+        incr index
+        set bus [lsearch -inline -index 0 $buses $net]
+        if {$net eq $ring_net && $ring_box ne ""} {
+            lassign $ring_box x1 y1 x2 y2
+            set w [ring_width]
+            port_label $net $index m1 $x1 $y1 [expr {$x1 + $w}] [expr {$y1 + $w}]
+        } elseif {$bus ne ""} {
+            set y [lindex $bus 1]
+            set x [lindex $bus 3]
+            port_label $net $index m2 $x [expr {$y - $half}] [expr {$x + 2 * $half}] [expr {$y + $half}]
+        } else {
+            error "lortile: port $net has no bus to label"
+        }
+    }
+}
+
+# Check a port list against the nets of a cell
+proc lortile::check_ports {proc ports nets} {
+    if {[lsort -unique $ports] ne [lsort -unique $nets] || [llength [lsort -unique $ports]] != [llength $ports]} {
+        error "lortile: $proc -ports {$ports} must name each of the nets {[lsort -unique $nets]} once"
+    }
+}
+
+# Finish a one-row or stacked cell: buses, ring, ports and files; inner nets get a plain label
+proc lortile::finish_cell {proc cell rows buses ring ports devices {inner {}}} {
+    set left [tcl::mathfunc::min {*}[lmap r $rows {dict get $r left}]]
+    set right [tcl::mathfunc::max {*}[lmap r $rows {dict get $r right}]]
+    set ys [lmap b $buses {lindex $b 1}]
+    foreach r $rows { lappend ys [dict get $r gate_side_far] [dict get $r far_edge] }
+    set half [expr {[via_half] + 20}]
+    set bottom [expr {[tcl::mathfunc::min {*}$ys] - $half}]
+    set top [expr {[tcl::mathfunc::max {*}$ys] + $half}]
+
+    # Ports default to every bus net but the inner ones, then the ring net
+    set nets {}
+    foreach b $buses {
+        set net [lindex $b 0]
+        if {$net ni $inner && $net ni $nets} { lappend nets $net }
+    }
+    if {$ring ne "" && $ring ni $nets} { lappend nets $ring }
+    if {$ports eq ""} { set ports $nets }
+    check_ports $proc $ports $nets
+
+    set ring_box ""
+    set via_x {}
+    set label_x [expr {$left - 500}]
+    if {$ring ne ""} {
+        set margin [rule_margin]
+        set ring_box [list [expr {$left - $margin}] [expr {$bottom - $margin}] \
+            [expr {$right + $margin}] [expr {$top + $margin}]]
+        draw_ring {*}$ring_box
+        lassign $ring_box x1 y1 x2 y2
+        set w [ring_width]
+        set bx1 $x1
+        set bx2 $x2
+        set via_x [list [expr {$x1 + $w / 2}] [expr {$x2 - $w / 2}]]
+        set label_x [expr {$x1 + $w + 200}]
+    } else {
+        set bx1 [expr {$left - 500}]
+        set bx2 [expr {$right + 500}]
+    }
+    draw_buses $buses $bx1 $bx2
+    if {$ring_box ne ""} {
+        set bbox $ring_box
+    } else {
+        set bbox [list $bx1 $bottom $bx2 $top]
+    }
+    set lortile::cellinfo($cell) [dict create bbox $bbox ports $ports \
+        buses [lmap b $buses {list [lindex $b 0] [lindex $b 1] $bx1 $bx2}]]
+    set placed {}
+    foreach bus $buses {
+        lassign $bus net y
+        lappend placed [list $net $y [lindex $bus 2] $label_x]
+        if {$net eq $ring} {
+            foreach x $via_x { via1 $x $y }
+        }
+        if {$net in $inner} {
+            net_label $net m2 $label_x [expr {$y - $half}] [expr {$label_x + 2 * $half}] [expr {$y + $half}]
+        }
+    }
+    label_ports $ports $placed $ring $ring_box
+    return [end_cell $cell $ports $devices]
+}
+
+# Draw a single row of identical units
+proc lortile::device_row {cell args} {
+    set o [options device_row {-device nfet_01v8 -w 1 -l 0.15 -fingers 2 -nets {S G D} -bulk VSS
+        -ring VSS -ports {} -kit {}} $args]
+    if {[dict get $o -kit] ne ""} { check_kit [dict get $o -kit] } else { check_kit $lortile::kit }
+    set dev [device [dict get $o -device]]
+    lassign [finger_size device_row $dev [dict get $o -w] [dict get $o -l]] wn ln
+    set fingers [dict get $o -fingers]
+    if {![string is integer -strict $fingers] || $fingers < 2 || $fingers % 2} {
+        error "lortile: device_row -fingers must be an even number of at least 2, not '$fingers'"
+    }
+    if {[llength [dict get $o -nets]] != 3} {
+        error "lortile: device_row -nets must name source, gate and drain"
+    }
+    lassign [dict get $o -nets] s g d
+    set bulk [dict get $o -bulk]
+    set units {}
+    for {set i 0} {$i < $fingers / 2} {incr i} {
+        lappend units [dict create kind fet outer $s gate $g mid $d bulk $bulk]
+    }
+    begin_cell $cell
+    set pitch [row_pitch $dev $ln $units]
+    set row [draw_row $dev $wn $ln $units $pitch 0 0 bottom $bulk 1]
+    set buses [row_buses $row]
+    route_row $row $buses
+    return [finish_cell device_row $cell [list $row] $buses [dict get $o -ring] [dict get $o -ports] \
+        [row_devices $dev $wn $ln $units]]
+}
+
+# Draw a one-row array from a pattern string such as "D A B A B D"
+proc lortile::interdigitated {cell args} {
+    set o [options interdigitated {-device nfet_01v8 -w 1 -l 0.15 -pattern {} -units {}
+        -bulk VSS -ring VSS -ports {} -kit {}} $args]
+    if {[dict get $o -kit] ne ""} { check_kit [dict get $o -kit] } else { check_kit $lortile::kit }
+    set dev [device [dict get $o -device]]
+    lassign [finger_size interdigitated $dev [dict get $o -w] [dict get $o -l]] wn ln
+    set bulk [dict get $o -bulk]
+    set units {}
+    foreach unit [pattern_units interdigitated [dict get $o -pattern] [dict get $o -units] $bulk] {
+        if {[dict get $unit kind] eq "fet"} {
+            set unit [dict create kind fet outer [dict get $unit source] gate [dict get $unit gate] \
+                mid [dict get $unit drain] bulk $bulk]
+        }
+        lappend units $unit
+    }
+    begin_cell $cell
+    set pitch [row_pitch $dev $ln $units]
+    set row [draw_row $dev $wn $ln $units $pitch 0 0 bottom $bulk 1]
+    set buses [row_buses $row]
+    route_row $row $buses
+    return [finish_cell interdigitated $cell [list $row] $buses [dict get $o -ring] [dict get $o -ports] \
+        [row_devices $dev $wn $ln $units]]
+}

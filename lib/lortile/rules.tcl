@@ -1,0 +1,66 @@
+# SKY130 rule table
+
+# Values are in micrometres, keyed by the rule name of the SKY130 periphery
+# rules. Where Magic's rule deck combines two rules into one spacing, the key
+# names both, as the deck does.
+namespace eval lortile {
+    variable rules
+    array set rules {
+        difftap.1      0.15
+        difftap.2      0.42
+        difftap.3      0.27
+        difftap.7      0.13
+        difftap.14     0.29
+        difftap.15a    0.30
+        difftap.15b    0.37
+        difftap.17     0.33
+        difftap.19     0.33
+        difftap.9      0.34
+        difftap.11     0.13
+        difftap.20     0.76
+        difftap.22+23  0.36
+        hvi.5          0.70
+        nwell.1        0.84
+        poly.1a        0.15
+        poly.2         0.21
+        poly.4         0.075
+        poly.7         0.25
+        poly.8         0.13
+        poly.13        0.50
+        licon.1        0.17
+        licon.2        0.17
+        licon.5a       0.04
+        licon.5c       0.06
+        licon.7        0.12
+        licon.8        0.05
+        licon.8a       0.08
+        licon.11       0.055
+        licon.14       0.19
+        li.1           0.17
+        li.3           0.17
+        li.5           0.08
+        li.6           0.0561
+        mcon.1         0.17
+        mcon.2         0.19
+        met1.1         0.14
+        met1.2         0.14
+        met1.4         0.03
+        met1.5         0.06
+        via.1a         0.15
+        via.4a         0.055
+        via.5a         0.085
+        met2.1         0.14
+        met2.2         0.14
+        met2.4         0.055
+        met2.5         0.085
+    }
+}
+
+# Look up one rule in nanometres
+proc lortile::rule {name} {
+    variable rules
+    if {![info exists rules($name)]} {
+        error "lortile: rule $name is not in the rule table"
+    }
+    return [expr {round($rules($name) * 1000)}]
+}

@@ -1,0 +1,12 @@
+# Sizes with no input length
+set params {
+    path_a {
+        input    {device nfet_01v8      w 4.0}
+        cascode  {device nfet_g5v0d10v5 w 4.0 l 0.5}
+        segments {1 4 2 8 4 16}
+    }
+    bias {
+        vb    0.8
+        vcasc 2.2
+    }
+}

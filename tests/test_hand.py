@@ -1,0 +1,196 @@
+# Hand check and schematic writer tests
+
+import importlib.util
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCHEMATIC = ROOT / "design" / "schematic.tcl"
+PORTS = "GP GN CG1 CG2 CG4 OUTP OUTN VSS"
+
+specification = importlib.util.spec_from_file_location("hand", ROOT / "checks" / "hand.py")
+hand = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(hand)
+
+
+def write_schematic(output, *options):
+    print(f"running schematic.tcl {' '.join(map(str, options))}")
+    return subprocess.run(["tclsh", str(SCHEMATIC), *map(str, options), str(output)], capture_output=True, text=True)
+
+
+def device_lines(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+# Bench output reader
+
+def test_reader_takes_the_figures():
+    figures = hand.read_figures(CASES / "bench_good.log", hand.BENCH_FIGURES)
+    assert figures == {"id_p1_ma": pytest.approx(0.58382630781), "id_n1_ma": pytest.approx(0.58382630781)}
+
+
+def test_reader_fails_on_missing_output(tmp_path):
+    with pytest.raises(hand.CheckError, match="no bench output"):
+        hand.read_figures(tmp_path / "run.log", hand.BENCH_FIGURES)
+
+
+def test_reader_fails_on_missing_figure():
+    with pytest.raises(hand.CheckError, match="has no id_n1_ma"):
+        hand.read_figures(CASES / "bench_missing_figure.log", hand.BENCH_FIGURES)
+
+
+@pytest.mark.parametrize("case", ["bench_garbled_number.log", "bench_garbled_form.log"])
+def test_reader_fails_on_garbled_line(case):
+    with pytest.raises(hand.CheckError, match="garbled line"):
+        hand.read_figures(CASES / case, hand.BENCH_FIGURES)
+
+
+@pytest.mark.parametrize("case", ["bench_missing_figure.log", "bench_garbled_number.log", "missing.log"])
+def test_command_exits_non_zero_on_bad_output(case, capsys):
+    assert hand.main([str(CASES / case)]) == 1
+    assert "FAIL" in capsys.readouterr().out
+
+
+# Comparison
+
+@pytest.mark.parametrize("factor, agrees", [
+    (1 + hand.TOLERANCE + 1e-6, False),
+    (1 + hand.TOLERANCE - 1e-6, True),
+    (1 - hand.TOLERANCE + 1e-6, True),
+    (1 - hand.TOLERANCE - 1e-6, False),
+    (2.0, False),
+    (0.5, False),
+    (-1.0, False),
+])
+def test_comparison_edges(factor, agrees):
+    expected = 0.583824
+    assert hand.agrees(expected * factor, expected) is agrees
+
+
+# Params reader
+
+def test_params_reader_takes_path_a():
+    sizes = hand.read_sizes(ROOT / "design" / "params.tcl", "path_a")
+    assert sizes["fingers"] > 0 and sizes["fingers"] % 2 == 0
+    assert all(sizes[name] > 0 for name in ("w_input", "l_input", "w_cascode", "l_cascode", "vb", "vcasc"))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("params_missing_key.tcl", "no path_a/input/l"),
+    ("params_bad_size.tcl", "not a positive number"),
+    ("params_unbalanced.tcl", "unbalanced braces"),
+    ("params_absent.tcl", "no params file"),
+])
+def test_params_reader_fails_on_garbled_file(case, message):
+    with pytest.raises(hand.CheckError, match=message):
+        hand.read_sizes(CASES / case, "path_a")
+
+
+# Hand value against the kit models
+
+@pytest.fixture(scope="module")
+def finger():
+    sizes = hand.read_sizes(ROOT / "design" / "params.tcl", "path_a")
+    finger_ua, vx_v = hand.finger_current(sizes)
+    print(f"one finger {finger_ua:.5g} uA at {vx_v:.4g} V")
+    return sizes, finger_ua, vx_v
+
+
+def test_finger_current_is_plausible(finger):
+    sizes, finger_ua, vx_v = finger
+    assert 1.0 < finger_ua < 1000.0
+    assert 0.2 < vx_v < sizes["vcasc"]
+
+
+@pytest.mark.parametrize("factor, code", [(1.05, 0), (0.95, 0), (2.0, 1), (0.5, 1)])
+def test_command_judges_bench_current(finger, factor, code, tmp_path, monkeypatch):
+    sizes, finger_ua, vx_v = finger
+    expected = finger_ua * sizes["fingers"] / 1000
+    log = tmp_path / "run.log"
+    log.write_text(f"id_p1_ma = {expected * factor:.10e}\nid_n1_ma = {expected:.10e}\n")
+    monkeypatch.setattr(hand, "finger_current", lambda sizes: (finger_ua, vx_v))
+    assert hand.main([str(log)]) == code
+
+
+def test_ngspice_failure_fails(monkeypatch):
+    monkeypatch.setattr(hand, "FINGER_DECK", CASES / "finger_broken.sp")
+    sizes = hand.read_sizes(ROOT / "design" / "params.tcl", "path_a")
+    with pytest.raises(hand.CheckError, match="ngspice failed"):
+        hand.finger_current(sizes)
+
+
+def test_missing_models_fail(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    sizes = hand.read_sizes(ROOT / "design" / "params.tcl", "path_a")
+    with pytest.raises(hand.CheckError, match="no kit models"):
+        hand.finger_current(sizes)
+
+
+# Schematic writer
+
+@pytest.mark.parametrize("case, message", [
+    ("params_missing_key.tcl", "path_a/input has no l"),
+    ("params_bad_size.tcl", "not a positive number"),
+    ("params_unbalanced.tcl", "does not parse"),
+    ("params_absent.tcl", "cannot read"),
+])
+def test_schematic_fails_on_garbled_params(case, message, tmp_path):
+    output = tmp_path / "segment_array.spice"
+    done = write_schematic(output, "-params", CASES / case)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert not output.exists()
+
+
+def test_schematic_rejects_unknown_path(tmp_path):
+    done = write_schematic(tmp_path / "out.spice", "-path", "path_c")
+    assert done.returncode != 0 and "path_a or path_b" in done.stderr
+
+
+def test_schematic_places_each_size(tmp_path):
+    output = tmp_path / "segment_array.spice"
+    done = write_schematic(output, "-params", CASES / "params_small.tcl")
+    assert done.returncode == 0, done.stderr
+    assert "12 device lines" in done.stdout
+    fingers = {"1": 2, "2": 6, "4": 10}
+    expected = []
+    for side in "PN":
+        for weight, count in fingers.items():
+            expected.append(f"XI{side}{weight} X{side}{weight} G{side} VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.18 m={count}".split())
+            expected.append(f"XC{side}{weight} OUT{side} CG{weight} X{side}{weight} VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.6 m={count}".split())
+    assert device_lines(output.read_text()) == expected
+
+
+def test_schematic_of_path_a(tmp_path):
+    output = tmp_path / "segment_array.spice"
+    done = write_schematic(output)
+    assert done.returncode == 0, done.stderr
+    text = output.read_text()
+    assert re.search(rf"(?m)^\.subckt segment_array {PORTS}$", text)
+    assert re.search(r"(?m)^\.ends segment_array$", text)
+
+    # Count fingers per device kind, side and segment against params.tcl
+    params = hand.read_params(ROOT / "design" / "params.tcl")
+    lines = device_lines(text)
+    assert len(lines) == 12
+    assert len({line[0] for line in lines}) == 12
+    for line in lines:
+        name, drain, gate, source, bulk, model, *sizes = line
+        values = dict(word.split("=") for word in sizes)
+        assert set(values) == {"w", "l", "m"}
+        side, weight = name[2], name[3]
+        role = "input" if name[1] == "I" else "cascode"
+        units = int(hand.entry(params, ("path_a", "segments", weight), "params.tcl"))
+        assert int(values["m"]) == 2 * units
+        assert float(values["w"]) == float(hand.entry(params, ("path_a", role, "w"), "params.tcl"))
+        assert float(values["l"]) == float(hand.entry(params, ("path_a", role, "l"), "params.tcl"))
+        assert model == "sky130_fd_pr__" + hand.entry(params, ("path_a", role, "device"), "params.tcl").strip()
+        assert bulk == "VSS"
+        if role == "input":
+            assert (drain, gate, source) == (f"X{side}{weight}", f"G{side}", "VSS")
+        else:
+            assert (drain, gate, source) == (f"OUT{side}", f"CG{weight}", f"X{side}{weight}")

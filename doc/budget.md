@@ -1,0 +1,34 @@
+# Time budget
+
+CI must end within 60 minutes, and a developer machine may have only 2 cores. The budget is therefore 50 minutes of wall time for this command on a clean clone:
+
+```
+taskset -c 0,1 bash .ci/run
+```
+
+Time it and record it in the table at the end each time a bench, fault, corner or sample count is added. Every ngspice run uses one thread, every worker has its own run folder, and every random draw has a fixed seed. An item that outgrows its estimate must be made cheaper, never dropped.
+
+## Planned runs
+
+| Item | ngspice runs or tool passes per CI | Estimate on one core | Exists today |
+| --- | --- | --- | --- |
+| ac, isolation, stability | 3 corners each, 9 runs | 2 min | no |
+| compression | 3 runs | 10 min | no |
+| modes | 3 runs | 9 min | no |
+| mismatch | 40 samples at 3 corners, 120 runs of one operating point and one AC point | 10 min | no |
+| halved-segment faults | rebuild of `path_b` and the block, then 240 mismatch runs | 22 min | no |
+| swapped-enable fault | decoder rebuild, 3 modes runs | 9 min | no |
+| layout faults | 2 rebuilds with DRC or LVS, 2 layout checks | 8 min | no |
+| DRC, LVS, extraction of the block | 1 pass each | 6 min | no |
+| primitives configuration | every example cell, mirror and shield benches | 8 min | in part: six example cells and the segment array with its `segment_ratio` bench at 3 corners, no mirror or shield bench |
+| build and tests | `make build`, `make test` | 6 min | yes |
+
+The estimates sum to about 90 CPU minutes, or 45 minutes on 2 cores when the runs spread over both.
+
+## Measured
+
+The lead engineer fills in this table after each timed run. When `.ci/run` succeeds, it prints its own wall time on its last line.
+
+| Milestone | Wall time of `taskset -c 0,1 bash .ci/run` |
+| --- | --- |
+| Project skeleton, library core and segment array | not yet timed |
