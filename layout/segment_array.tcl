@@ -1,21 +1,18 @@
 # Segment array of one driver path
 
 # Order the unit groups of one half row so that every segment is spread
-# along it; each group is P N N P, so both sides of a segment keep their
-# centroid on the group's centre.
+# along it. Each group is P N N P, so both sides of a segment keep their
+# centroid on the group's centre; a count that does not fill whole groups
+# would leave one side off centre and is refused.
 proc segment_half {segments} {
     set groups {}
     foreach {weight units} $segments {
-        if {$units % 2} {
-            error "segment_array: segment $weight needs an even number of units per side, not $units"
+        if {![string is integer -strict $units] || $units <= 0 || $units % 4} {
+            error "segment_array: segment $weight needs a multiple of 4 units per side, not $units"
         }
-        set pairs [expr {$units / 2}]
-        set count [expr {$pairs / 2}]
+        set count [expr {$units / 4}]
         for {set j 0} {$j < $count} {incr j} {
             lappend groups [list [expr {($j + 0.5) / $count}] $weight [list P$weight N$weight N$weight P$weight]]
-        }
-        if {$pairs % 2} {
-            lappend groups [list 1.0 $weight [list P$weight N$weight]]
         }
     }
     set tokens {}

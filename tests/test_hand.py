@@ -29,7 +29,7 @@ def device_lines(text):
 # Bench output reader
 
 def test_reader_takes_the_figures():
-    figures = hand.read_figures(CASES / "bench_good.log", hand.BENCH_FIGURES)
+    figures = hand.read_figures(CASES / "bench_good.txt", hand.BENCH_FIGURES)
     assert figures == {"id_p1_ma": pytest.approx(0.58382630781), "id_n1_ma": pytest.approx(0.58382630781)}
 
 
@@ -40,16 +40,16 @@ def test_reader_fails_on_missing_output(tmp_path):
 
 def test_reader_fails_on_missing_figure():
     with pytest.raises(hand.CheckError, match="has no id_n1_ma"):
-        hand.read_figures(CASES / "bench_missing_figure.log", hand.BENCH_FIGURES)
+        hand.read_figures(CASES / "bench_missing_figure.txt", hand.BENCH_FIGURES)
 
 
-@pytest.mark.parametrize("case", ["bench_garbled_number.log", "bench_garbled_form.log"])
+@pytest.mark.parametrize("case", ["bench_garbled_number.txt", "bench_garbled_form.txt"])
 def test_reader_fails_on_garbled_line(case):
     with pytest.raises(hand.CheckError, match="garbled line"):
         hand.read_figures(CASES / case, hand.BENCH_FIGURES)
 
 
-@pytest.mark.parametrize("case", ["bench_missing_figure.log", "bench_garbled_number.log", "missing.log"])
+@pytest.mark.parametrize("case", ["bench_missing_figure.txt", "bench_garbled_number.txt", "missing.log"])
 def test_command_exits_non_zero_on_bad_output(case, capsys):
     assert hand.main([str(CASES / case)]) == 1
     assert "FAIL" in capsys.readouterr().out

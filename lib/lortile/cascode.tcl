@@ -5,7 +5,7 @@
 # {source input_gate intermediate cascode_gate drain}.
 proc lortile::cascode_stack {cell args} {
     set o [options cascode_stack {-input {nfet_01v8 1 0.15} -cascode {nfet_g5v0d10v5 1 0.5}
-        -pattern {} -units {} -bulk VSS -ring VSS -ports {} -kit {}} $args]
+        -pattern {} -units {} -bulk VSS -ring VSS -ports {} -source_width 4 -kit {}} $args]
     if {[dict get $o -kit] ne ""} { check_kit [dict get $o -kit] } else { check_kit $lortile::kit }
     foreach key {-input -cascode} {
         if {[llength [dict get $o $key]] != 3} {
@@ -46,11 +46,13 @@ proc lortile::cascode_stack {cell args} {
 
     # Input row with its gate side down, intermediate buses above it
     set in_row [draw_row $in_dev $in_wn $in_ln $in_units $pitch 0 0 bottom $bulk 1]
-    set in_buses [row_buses $in_row]
+    set source_nets [lsort -unique [lmap u $in_units {dict get $u outer}]]
+    set strap [size_nm cascode_stack -source_width [dict get $o -source_width] [bus_width]]
+    set in_buses [row_buses $in_row [concat {*}[lmap net $source_nets {list $net $strap}]]]
     set x_top [tcl::mathfunc::max {*}[lmap b $in_buses {expr {[lindex $b 2] eq "mid" ? [lindex $b 1] : [continue]}}]]
 
     # Cascode row above, its gate side up, sharing the intermediate buses
-    set cas_y0 [expr {$x_top + 600}]
+    set cas_y0 [expr {$x_top + [bus_width] / 2 + 300}]
     set cas_row [draw_row $cas_dev $cas_wn $cas_ln $cas_units $pitch 0 $cas_y0 top $bulk 1]
     set cas_buses [lmap b [row_buses $cas_row] {expr {[lindex $b 2] eq "gate" ? $b : [continue]}}]
     foreach b $in_buses {
@@ -61,7 +63,7 @@ proc lortile::cascode_stack {cell args} {
 
     # Label the intermediate nets so that benches can probe them
     set buses [concat [lmap b $in_buses {expr {[lindex $b 2] eq "gate" ? $b : [continue]}}] $cas_buses]
-    set devices [concat [row_devices $in_dev $in_wn $in_ln $in_units] [row_devices $cas_dev $cas_wn $cas_ln $cas_units]]
+    set devices [concat [row_devices $in_dev $in_wn $in_ln $in_units] [row_devices $cas_dev $cas_wn $cas_ln $cas_units source]]
     return [finish_cell cascode_stack $cell [list $in_row $cas_row] $buses [dict get $o -ring] \
         [dict get $o -ports] $devices $x_nets]
 }

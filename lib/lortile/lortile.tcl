@@ -114,6 +114,10 @@ proc lortile::begin_cell {cell} {
     if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
         error "lortile: cell $cell is drawn already in this run"
     }
+
+    # Remove an older copy, which load would read back from the search path
+    variable outdir
+    file delete -force [file join $outdir $cell.mag] [file join $outdir $cell.spice]
     load $cell
     snap internal
 }

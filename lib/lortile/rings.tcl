@@ -40,6 +40,25 @@ proc lortile::draw_ring {x1 y1 x2 y2 {tap psd} {tapcont psc}} {
     }
 }
 
+# Join each bus of the ring's net to both sides of the ring
+proc lortile::ring_vias {buses net box} {
+    lassign $box x1 y1 x2 y2
+    set w [ring_width]
+    foreach bus $buses {
+        lassign $bus bus_net y side width
+        if {$bus_net ne $net} { continue }
+        foreach x [list [expr {$x1 + $w / 2}] [expr {$x2 - $w / 2}]] {
+            if {$width <= [bus_width]} {
+                via1 $x $y
+            } else {
+                set reach [expr {$width / 2 - 100}]
+                set h [via_half]
+                rect via1 [expr {$x - $h}] [expr {$y - $reach}] [expr {$x + $h}] [expr {$y + $reach}]
+            }
+        }
+    }
+}
+
 # Draw a P+ tap ring around a cell drawn before, or around an empty box
 proc lortile::ptap_ring {cell args} {
     set o [options ptap_ring {-net VSS -around {} -width 4 -height 4 -kit {}} $args]
@@ -67,26 +86,14 @@ proc lortile::ptap_ring {cell args} {
     # Ring around the inner cell, its buses carried out over the ring
     lassign [dict get $info bbox] x1 y1 x2 y2
     set margin [expr {[rule_margin] - 500}]
-    set rx1 [expr {$x1 - $margin}]
-    set rx2 [expr {$x2 + $margin}]
-    draw_ring $rx1 [expr {$y1 - $margin}] $rx2 [expr {$y2 + $margin}]
-    set half [expr {[via_half] + 20}]
-    set label_x [expr {$rx1 + $w + 200}]
+    set box [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+    draw_ring {*}$box
+    set placed [lmap b [dict get $info buses] {concat [lrange $b 0 3] [lindex $box 0] [lindex $box 2]}]
+    draw_buses $placed [lindex $box 0] [lindex $box 2]
+    ring_vias $placed $net $box
     set ports [dict get $info ports]
     if {$net ni $ports} { lappend ports $net }
-    set placed {}
-    foreach bus [dict get $info buses] {
-        lassign $bus bus_net y
-        rect m2 $rx1 [expr {$y - $half}] $rx2 [expr {$y + $half}]
-        if {$bus_net eq $net} {
-            via1 [expr {$rx1 + $w / 2}] $y
-            via1 [expr {$rx2 - $w / 2}] $y
-        }
-        lappend placed [list $bus_net $y ring $label_x]
-    }
-    set ring_box [list $rx1 [expr {$y1 - $margin}] $rx2 [expr {$y2 + $margin}]]
-    set lortile::cellinfo($cell) [dict create bbox $ring_box ports $ports \
-        buses [lmap b [dict get $info buses] {list [lindex $b 0] [lindex $b 1] $rx1 $rx2}]]
-    label_ports $ports $placed $net $ring_box
+    set lortile::cellinfo($cell) [dict create bbox $box ports $ports buses $placed]
+    label_ports $ports $placed $net $box
     return [end_cell $cell $ports [list [list subckt $inner [dict get $info ports]]]]
 }

@@ -183,8 +183,15 @@ proc lortile::draw_row {dev wn ln units pitch x0 y0 side bulk taps} {
         m1pad [dict get $m m1pad_far] m1_end [dict get $m m1_end] half_m1 $half_m1]
 }
 
-# Bus positions of a row: gate and outer nets on the gate side, mid nets beyond the far edge
-proc lortile::row_buses {row {first_gate 1000} {first_mid 600} {step 500}} {
+# Width of a plain metal 2 bus, in nm
+proc lortile::bus_width {} {
+    return [expr {2 * [via_half] + 40}]
+}
+
+# Bus positions of a row: gate and outer nets on the gate side, mid nets
+# beyond the far edge. Each bus is {net y side width}; nets named in straps
+# get a wide bus of metal 2 and metal 3 of the given width in nm.
+proc lortile::row_buses {row {straps {}} {first_gate 300} {first_mid 300}} {
     set sign [dict get $row sign]
     set gate_nets {}
     foreach gate [dict get $row gates] {
@@ -206,29 +213,49 @@ proc lortile::row_buses {row {first_gate 1000} {first_mid 600} {step 500}} {
     if {[llength [dict get $row taps]] && $bulk ni $gate_nets && $bulk ni $outer_nets} {
         lappend outer_nets $bulk
     }
+
+    # Stack the buses outward, each a metal 3 spacing from the last
+    set gap [expr {max([rule met2.2], 300)}]
     set buses {}
-    set d $first_gate
+    set d [expr {[dict get $row gate_side_far] * $sign - [dict get $row edge] * $sign + $first_gate - $gap}]
     foreach net [concat $gate_nets $outer_nets] {
-        lappend buses [list $net [expr {[dict get $row edge] + $sign * $d}] gate]
-        incr d $step
+        set width [expr {[dict exists $straps $net] ? [dict get $straps $net] : [bus_width]}]
+        set d [expr {$d + $gap + $width / 2}]
+        lappend buses [list $net [expr {[dict get $row edge] + $sign * $d}] gate $width]
+        set d [expr {$d + $width / 2}]
     }
-    set d $first_mid
+    set d [expr {[dict get $row m1_end] + $first_mid - $gap}]
     foreach net $mid_nets {
-        lappend buses [list $net [expr {[dict get $row far_edge] - $sign * $d}] mid]
-        incr d $step
+        set width [expr {[dict exists $straps $net] ? [dict get $straps $net] : [bus_width]}]
+        set d [expr {$d + $gap + $width / 2}]
+        lappend buses [list $net [expr {[dict get $row far_edge] - $sign * $d}] mid $width]
+        set d [expr {$d + $width / 2}]
     }
     return $buses
 }
 
-# Route every routed column, gate and tap of a row to its bus with metal 1 and a via
+# Join a metal 1 line to a bus: one via on a plain bus, a column of vias on a strap
+proc lortile::bus_via {x y width} {
+    if {$width <= [bus_width]} {
+        via1_m1 $x $y
+        return
+    }
+    set h [via_half]
+    set reach [expr {$width / 2 - 100}]
+    set extra [expr {[rule via.5a] - [rule via.4a]}]
+    rect m1 [expr {$x - $h}] [expr {$y - $reach - $extra}] [expr {$x + $h}] [expr {$y + $reach + $extra}]
+    rect via1 [expr {$x - $h}] [expr {$y - $reach}] [expr {$x + $h}] [expr {$y + $reach}]
+}
+
+# Route every routed column, gate and tap of a row to its bus with metal 1 and vias
 proc lortile::route_row {row buses} {
     set half_m1 [dict get $row half_m1]
     set sign [dict get $row sign]
     set edge [dict get $row edge]
     set far [dict get $row far_edge]
     foreach bus $buses {
-        lassign $bus net y side
-        dict set where $side,$net $y
+        lassign $bus net y side width
+        dict set where $side,$net [list $y $width]
     }
     foreach column [dict get $row columns] {
         lassign $column x net role routed
@@ -241,29 +268,34 @@ proc lortile::route_row {row buses} {
             set from [expr {$far + $sign * [dict get $row m1_end]}]
         }
         if {![dict exists $where $key]} { error "lortile: no bus for net $net" }
-        set y [dict get $where $key]
+        lassign [dict get $where $key] y width
         rect m1 [expr {$x - $half_m1}] $from [expr {$x + $half_m1}] $y
-        via1_m1 $x $y
+        bus_via $x $y $width
     }
     foreach gate [dict get $row gates] {
         lassign $gate x net
-        set y [dict get $where gate,$net]
+        lassign [dict get $where gate,$net] y width
         rect m1 [expr {$x - $half_m1}] [expr {$edge + $sign * [dict get $row m1pad]}] [expr {$x + $half_m1}] $y
-        via1_m1 $x $y
+        bus_via $x $y $width
     }
     foreach x [dict get $row taps] {
-        set y [dict get $where gate,[dict get $row bulk]]
+        lassign [dict get $where gate,[dict get $row bulk]] y width
         rect m1 [expr {$x - $half_m1}] [expr {($edge + $far) / 2}] [expr {$x + $half_m1}] $y
-        via1_m1 $x $y
+        bus_via $x $y $width
     }
 }
 
-# Draw the metal 2 buses between two x positions
+# Draw the buses between two x positions; a strap is metal 2 under metal 3
 proc lortile::draw_buses {buses x1 x2} {
-    set half [expr {[via_half] + 20}]
     foreach bus $buses {
-        lassign $bus net y
+        lassign $bus net y side width
+        set half [expr {$width / 2}]
         rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        if {$width > [bus_width]} {
+            set inset 200
+            rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+            rect via2 [expr {$x1 + $inset}] [expr {$y - $half + $inset}] [expr {$x2 - $inset}] [expr {$y + $half - $inset}]
+        }
     }
 }
 
@@ -296,38 +328,52 @@ proc lortile::pattern_units {proc pattern unit_nets bulk {fields {source gate dr
     return $units
 }
 
-# Device lines of a row for the netlist
-proc lortile::row_devices {dev wn ln units} {
+# Device lines of a row for the netlist; mid is the drain, or the source where mid_role says so
+proc lortile::row_devices {dev wn ln units {mid_role drain}} {
     set devices {}
     foreach unit $units {
         set model [dict get $dev model]
         if {[dict get $unit kind] eq "dummy"} {
             set b [dict get $unit outer]
             lappend devices [list $model $b $b $b $b $wn $ln] [list $model $b $b $b $b $wn $ln]
-        } else {
-            foreach finger {1 2} {
-                lappend devices [list $model [dict get $unit mid] [dict get $unit gate] \
-                    [dict get $unit outer] [dict get $unit bulk] $wn $ln]
-            }
+            continue
+        }
+        set drain [dict get $unit mid]
+        set source [dict get $unit outer]
+        if {$mid_role eq "source"} { lassign [list $source $drain] drain source }
+        foreach finger {1 2} {
+            lappend devices [list $model $drain [dict get $unit gate] $source [dict get $unit bulk] $wn $ln]
         }
     }
     return $devices
 }
 
-# Label every bus net as a port, and the ring net on the ring
+# Label every port: a strap at its middle, else the ring net on the ring, else its first bus
 proc lortile::label_ports {ports buses ring_net ring_box} {
-    set half [expr {[via_half] + 20}]
     set index 0
     foreach net $ports {
         incr index
-        set bus [lsearch -inline -index 0 $buses $net]
-        if {$net eq $ring_net && $ring_box ne ""} {
+        set strap ""
+        set plain ""
+        foreach bus $buses {
+            lassign $bus bus_net y side width x1 x2
+            if {$bus_net ne $net} { continue }
+            if {$width > [bus_width] && $strap eq ""} { set strap $bus }
+            if {$plain eq ""} { set plain $bus }
+        }
+        if {$strap ne ""} {
+            lassign $strap bus_net y side width x1 x2
+            set xm [expr {($x1 + $x2) / 2}]
+            set half [expr {[bus_width] / 2}]
+            port_label $net $index m3 [expr {$xm - $half}] [expr {$y - $half}] [expr {$xm + $half}] [expr {$y + $half}]
+        } elseif {$net eq $ring_net && $ring_box ne ""} {
             lassign $ring_box x1 y1 x2 y2
             set w [ring_width]
             port_label $net $index m1 $x1 $y1 [expr {$x1 + $w}] [expr {$y1 + $w}]
-        } elseif {$bus ne ""} {
-            set y [lindex $bus 1]
-            set x [lindex $bus 3]
+        } elseif {$plain ne ""} {
+            lassign $plain bus_net y side width x1 x2
+            set half [expr {[bus_width] / 2}]
+            set x [expr {$x1 + [ring_width] + 200}]
             port_label $net $index m2 $x [expr {$y - $half}] [expr {$x + 2 * $half}] [expr {$y + $half}]
         } else {
             error "lortile: port $net has no bus to label"
@@ -346,11 +392,14 @@ proc lortile::check_ports {proc ports nets} {
 proc lortile::finish_cell {proc cell rows buses ring ports devices {inner {}}} {
     set left [tcl::mathfunc::min {*}[lmap r $rows {dict get $r left}]]
     set right [tcl::mathfunc::max {*}[lmap r $rows {dict get $r right}]]
-    set ys [lmap b $buses {lindex $b 1}]
+    set ys {}
+    foreach b $buses {
+        lassign $b net y side width
+        lappend ys [expr {$y - $width / 2}] [expr {$y + $width / 2}]
+    }
     foreach r $rows { lappend ys [dict get $r gate_side_far] [dict get $r far_edge] }
-    set half [expr {[via_half] + 20}]
-    set bottom [expr {[tcl::mathfunc::min {*}$ys] - $half}]
-    set top [expr {[tcl::mathfunc::max {*}$ys] + $half}]
+    set bottom [tcl::mathfunc::min {*}$ys]
+    set top [tcl::mathfunc::max {*}$ys]
 
     # Ports default to every bus net but the inner ones, then the ring net
     set nets {}
@@ -362,44 +411,30 @@ proc lortile::finish_cell {proc cell rows buses ring ports devices {inner {}}} {
     if {$ports eq ""} { set ports $nets }
     check_ports $proc $ports $nets
 
-    set ring_box ""
-    set via_x {}
-    set label_x [expr {$left - 500}]
     if {$ring ne ""} {
         set margin [rule_margin]
-        set ring_box [list [expr {$left - $margin}] [expr {$bottom - $margin}] \
+        set bbox [list [expr {$left - $margin}] [expr {$bottom - $margin}] \
             [expr {$right + $margin}] [expr {$top + $margin}]]
-        draw_ring {*}$ring_box
-        lassign $ring_box x1 y1 x2 y2
-        set w [ring_width]
-        set bx1 $x1
-        set bx2 $x2
-        set via_x [list [expr {$x1 + $w / 2}] [expr {$x2 - $w / 2}]]
-        set label_x [expr {$x1 + $w + 200}]
+        draw_ring {*}$bbox
+        lassign $bbox x1 y1 x2 y2
     } else {
-        set bx1 [expr {$left - 500}]
-        set bx2 [expr {$right + 500}]
+        set x1 [expr {$left - 500}]
+        set x2 [expr {$right + 500}]
+        set bbox [list $x1 $bottom $x2 $top]
     }
-    draw_buses $buses $bx1 $bx2
-    if {$ring_box ne ""} {
-        set bbox $ring_box
-    } else {
-        set bbox [list $bx1 $bottom $bx2 $top]
-    }
-    set lortile::cellinfo($cell) [dict create bbox $bbox ports $ports \
-        buses [lmap b $buses {list [lindex $b 0] [lindex $b 1] $bx1 $bx2}]]
-    set placed {}
-    foreach bus $buses {
-        lassign $bus net y
-        lappend placed [list $net $y [lindex $bus 2] $label_x]
-        if {$net eq $ring} {
-            foreach x $via_x { via1 $x $y }
-        }
+    draw_buses $buses $x1 $x2
+    set placed [lmap b $buses {concat [lrange $b 0 3] $x1 $x2}]
+    if {$ring ne ""} { ring_vias $placed $ring $bbox }
+    foreach bus $placed {
+        lassign $bus net y side width
         if {$net in $inner} {
-            net_label $net m2 $label_x [expr {$y - $half}] [expr {$label_x + 2 * $half}] [expr {$y + $half}]
+            set half [expr {[bus_width] / 2}]
+            set x [expr {$x1 + [ring_width] + 200}]
+            net_label $net m2 $x [expr {$y - $half}] [expr {$x + 2 * $half}] [expr {$y + $half}]
         }
     }
-    label_ports $ports $placed $ring $ring_box
+    set lortile::cellinfo($cell) [dict create bbox $bbox ports $ports buses $placed]
+    label_ports $ports $placed $ring [expr {$ring ne "" ? $bbox : ""}]
     return [end_cell $cell $ports $devices]
 }
 
