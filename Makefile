@@ -24,11 +24,12 @@ build:
 test:
 	python3 -m pytest -q tests
 
-# Sign off every configuration
-# Both run even when the first fails, so each verdict is printed.
+# Sign off every configuration, then compare segment 1 with its hand value
+# Every step runs even when one fails, so each verdict is printed.
 signoff:
 	@status=0; \
 	signoff run signoff/primitives.toml || status=1; \
+	python3 checks/hand.py build/signoff/primitives/spec/segment_ratio/tt/run.log || status=1; \
 	signoff run signoff/driver_pair.toml || status=1; \
 	exit $$status
 
