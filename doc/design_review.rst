@@ -22,7 +22,7 @@ The plan of the driver pair was read once before any part was built, by three re
    * - R3
      - The library has no PMOS
      - An example PMOS row, N+ ring and enable driver signed off in ``primitives.toml``.
-     - Open. ``ex_pfet_thick_row`` is listed in ``primitives.toml`` but not yet signed off. There is no ``ntap_ring`` procedure and no enable driver cell.
+     - In part. ``device_row`` draws ``pfet_g5v0d10v5`` in its own n-well with N+ taps, and ``ex_pfet_thick_row`` passes DRC, LVS and extraction in ``primitives.toml`` (CI run of the library core). There is no ``ntap_ring`` procedure and no enable driver cell yet.
    * - R4
      - The VB replica cannot sit at VX
      - The quiescent current at tt, ss and ff against IREF times the ratio, and a phase-margin run of the bias loop.
@@ -30,7 +30,7 @@ The plan of the driver pair was read once before any part was built, by three re
    * - R5
      - CI judges nothing that it built
      - ``.ci/run`` green on a clean clone, and its time on 2 cores recorded with each milestone.
-     - ``.ci/run`` now runs build, test and signoff in order. This is shown once CI is green on a clean clone. The 2-core time is not recorded yet.
+     - Shown. ``.ci/run`` runs ``make build``, ``make test``, prints ``signoff/pending`` and runs ``make signoff``. It passed on a clean clone with an empty HOME in 47 s on 2 cores, recorded in ``doc/budget.md``.
    * - L1
      - A code change starves the path that did not change
      - The switch_dip row at tt, ss and ff.
@@ -54,7 +54,7 @@ The plan of the driver pair was read once before any part was built, by three re
    * - B1
      - The time budget was set on 8 cores
      - ``doc/budget.md`` with the timed 2-core run, renewed whenever a bench, fault, corner or sample count is added.
-     - Open. ``doc/budget.md`` holds the 50-minute budget and the run-count table. The 2-core run is not timed yet.
+     - Open until the large items exist. ``doc/budget.md`` holds the 50-minute budget, the run-count table and the first timed 2-core run (47 s), which holds none of the driver pair benches yet.
    * - B2
      - The modes transient overruns
      - The modes bench time per run in ``doc/budget.md``, and the swapped-enable fault caught by the ten windows.
@@ -70,4 +70,4 @@ The plan of the driver pair was read once before any part was built, by three re
    * - B5
      - The build and sign-off steps do not fit together
      - As R5.
-     - ``.ci/run`` now runs build, test and signoff in order, and ``make signoff`` is only run once. This is shown once CI is green on a clean clone.
+     - Shown, as R5. ``make`` runs build, test and signoff in order, and ``.ci/run`` calls ``make signoff`` once.

@@ -438,6 +438,16 @@ proc lortile::finish_cell {proc cell rows buses ring ports devices {inner {}}} {
     return [end_cell $cell $ports $devices]
 }
 
+# Draw, route and finish a cell of one row
+proc lortile::one_row {proc cell dev wn ln units bulk ring ports} {
+    begin_cell $cell
+    set pitch [row_pitch $dev $ln $units]
+    set row [draw_row $dev $wn $ln $units $pitch 0 0 bottom $bulk 1]
+    set buses [row_buses $row]
+    route_row $row $buses
+    return [finish_cell $proc $cell [list $row] $buses $ring $ports [row_devices $dev $wn $ln $units]]
+}
+
 # Draw a single row of identical units
 proc lortile::device_row {cell args} {
     set o [options device_row {-device nfet_01v8 -w 1 -l 0.15 -fingers 2 -nets {S G D} -bulk VSS
@@ -458,13 +468,7 @@ proc lortile::device_row {cell args} {
     for {set i 0} {$i < $fingers / 2} {incr i} {
         lappend units [dict create kind fet outer $s gate $g mid $d bulk $bulk]
     }
-    begin_cell $cell
-    set pitch [row_pitch $dev $ln $units]
-    set row [draw_row $dev $wn $ln $units $pitch 0 0 bottom $bulk 1]
-    set buses [row_buses $row]
-    route_row $row $buses
-    return [finish_cell device_row $cell [list $row] $buses [dict get $o -ring] [dict get $o -ports] \
-        [row_devices $dev $wn $ln $units]]
+    return [one_row device_row $cell $dev $wn $ln $units $bulk [dict get $o -ring] [dict get $o -ports]]
 }
 
 # Draw a one-row array from a pattern string such as "D A B A B D"
@@ -483,11 +487,5 @@ proc lortile::interdigitated {cell args} {
         }
         lappend units $unit
     }
-    begin_cell $cell
-    set pitch [row_pitch $dev $ln $units]
-    set row [draw_row $dev $wn $ln $units $pitch 0 0 bottom $bulk 1]
-    set buses [row_buses $row]
-    route_row $row $buses
-    return [finish_cell interdigitated $cell [list $row] $buses [dict get $o -ring] [dict get $o -ports] \
-        [row_devices $dev $wn $ln $units]]
+    return [one_row interdigitated $cell $dev $wn $ln $units $bulk [dict get $o -ring] [dict get $o -ports]]
 }
