@@ -13,6 +13,10 @@ proc build_all {root} {
     uplevel #0 [list source [file join $root layout examples.tcl]]
     uplevel #0 [list source [file join $root layout segment_array.tcl]]
 
+    # List the rings and shields for the layout check
+    uplevel #0 [list source [file join $root layout requirements.tcl]]
+    lortile::write_requirements [file join $outdir requirements.json]
+
     set gdsdir [file join $root build gds]
     file mkdir $gdsdir
     foreach cell $lortile::drawn {

@@ -30,6 +30,7 @@ source [file join $lortile::here geometry.tcl]
 source [file join $lortile::here rows.tcl]
 source [file join $lortile::here rings.tcl]
 source [file join $lortile::here cascode.tcl]
+source [file join $lortile::here records.tcl]
 
 # Set the kit and the output folder for every proc that follows
 proc lortile::setup {args} {

@@ -40,6 +40,14 @@ proc lortile::draw_ring {x1 y1 x2 y2 {tap psd} {tapcont psc}} {
     }
 }
 
+# Record a ring drawn in a box, by the region inside its band, in um
+proc lortile::record_ring {cell kind net box} {
+    set w [ring_width]
+    lassign $box x1 y1 x2 y2
+    record ring $cell $kind $net [lmap v [list [expr {$x1 + $w}] [expr {$y1 + $w}] [expr {$x2 - $w}] [expr {$y2 - $w}]] \
+        {expr {$v / 1000.0}}]
+}
+
 # Join each bus of the ring's net to both sides of the ring
 proc lortile::ring_vias {buses net box} {
     lassign $box x1 y1 x2 y2
@@ -71,7 +79,11 @@ proc lortile::ptap_ring {cell args} {
         set wn [size_nm ptap_ring -width [dict get $o -width] 1000]
         set hn [size_nm ptap_ring -height [dict get $o -height] 1000]
         begin_cell $cell
-        draw_ring 0 0 [expr {$wn + 2 * $w}] [expr {$hn + 2 * $w}]
+        set box [list 0 0 [expr {$wn + 2 * $w}] [expr {$hn + 2 * $w}]]
+        draw_ring {*}$box
+        set lortile::cellinfo($cell) [dict create bbox $box content [list $w $w [expr {$wn + $w}] [expr {$hn + $w}]] \
+            ports [list $net] buses {}]
+        record_ring $cell ptap $net $box
         port_label $net 1 m1 0 0 $w $w
         return [end_cell $cell [list $net] {}]
     }
@@ -93,7 +105,8 @@ proc lortile::ptap_ring {cell args} {
     ring_vias $placed $net $box
     set ports [dict get $info ports]
     if {$net ni $ports} { lappend ports $net }
-    set lortile::cellinfo($cell) [dict create bbox $box ports $ports buses $placed]
+    set lortile::cellinfo($cell) [dict create bbox $box content [dict get $info bbox] ports $ports buses $placed]
+    record_ring $cell ptap $net $box
     label_ports $ports $placed $net $box
     return [end_cell $cell $ports [list [list subckt $inner [dict get $info ports]]]]
 }

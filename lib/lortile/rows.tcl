@@ -433,7 +433,9 @@ proc lortile::finish_cell {proc cell rows buses ring ports devices {inner {}}} {
             net_label $net m2 $x [expr {$y - $half}] [expr {$x + 2 * $half}] [expr {$y + $half}]
         }
     }
-    set lortile::cellinfo($cell) [dict create bbox $bbox ports $ports buses $placed]
+    set content [list $left $bottom $right $top]
+    set lortile::cellinfo($cell) [dict create bbox $bbox content $content ports $ports buses $placed]
+    if {$ring ne ""} { record_ring $cell ptap $ring $bbox }
     label_ports $ports $placed $ring [expr {$ring ne "" ? $bbox : ""}]
     return [end_cell $cell $ports $devices]
 }
