@@ -43,27 +43,17 @@ proc lortile::cascode_stack {cell args} {
 
     begin_cell $cell
     set pitch [expr {max([row_pitch $in_dev $in_ln $in_units], [row_pitch $cas_dev $cas_ln $cas_units])}]
-
-    # Input row with its gate side down, intermediate buses above it
-    set in_row [draw_row $in_dev $in_wn $in_ln $in_units $pitch 0 0 bottom $bulk 1]
     set source_nets [lsort -unique [lmap u $in_units {dict get $u outer}]]
     set strap [size_nm cascode_stack -source_width [dict get $o -source_width] [bus_width]]
-    set in_buses [row_buses $in_row [concat {*}[lmap net $source_nets {list $net $strap}]]]
-    set x_top [tcl::mathfunc::max {*}[lmap b $in_buses {expr {[lindex $b 2] eq "mid" ? [lindex $b 1] : [continue]}}]]
+    set straps [concat {*}[lmap net $source_nets {list $net $strap}]]
 
-    # Cascode row above, its gate side up, sharing the intermediate buses
-    set cas_y0 [expr {$x_top + [bus_width] / 2 + 300}]
-    set cas_row [draw_row $cas_dev $cas_wn $cas_ln $cas_units $pitch 0 $cas_y0 top $bulk 1]
-    set cas_buses [lmap b [row_buses $cas_row] {expr {[lindex $b 2] eq "gate" ? $b : [continue]}}]
-    foreach b $in_buses {
-        if {[lindex $b 2] eq "mid"} { lappend cas_buses $b }
-    }
-    route_row $in_row $in_buses
-    route_row $cas_row $cas_buses
+    # Input row with its gate side down, the cascode row above sharing the intermediate buses
+    lassign [stack_rows [list \
+        [dict create dev $in_dev wn $in_wn ln $in_ln units $in_units side bottom straps $straps] \
+        [dict create dev $cas_dev wn $cas_wn ln $cas_ln units $cas_units side top pair 1]] $pitch $bulk] rows buses
 
-    # Label the intermediate nets so that benches can probe them
-    set buses [concat [lmap b $in_buses {expr {[lindex $b 2] eq "gate" ? $b : [continue]}}] $cas_buses]
-    set devices [concat [row_devices $in_dev $in_wn $in_ln $in_units] [row_devices $cas_dev $cas_wn $cas_ln $cas_units source]]
-    return [finish_cell cascode_stack $cell [list $in_row $cas_row] $buses [dict get $o -ring] \
+    set devices [concat [row_devices $in_dev $in_wn $in_ln $in_units] \
+        [row_devices $cas_dev $cas_wn $cas_ln $cas_units source]]
+    return [finish_cell cascode_stack $cell $rows $buses [dict get $o -ring] \
         [dict get $o -ports] $devices $x_nets]
 }

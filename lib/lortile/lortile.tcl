@@ -29,7 +29,9 @@ source [file join $lortile::here rules.tcl]
 source [file join $lortile::here geometry.tcl]
 source [file join $lortile::here rows.tcl]
 source [file join $lortile::here rings.tcl]
+source [file join $lortile::here stack.tcl]
 source [file join $lortile::here cascode.tcl]
+source [file join $lortile::here arrays.tcl]
 source [file join $lortile::here records.tcl]
 
 # Set the kit and the output folder for every proc that follows

@@ -87,26 +87,106 @@ proc lortile::ptap_ring {cell args} {
         port_label $net 1 m1 0 0 $w $w
         return [end_cell $cell [list $net] {}]
     }
+    return [wrap_ring ptap_ring $cell ptap $net $inner]
+}
+
+# Draw an N+ tap ring in n-well around a cell drawn before, which holds PMOS devices
+proc lortile::ntap_ring {cell args} {
+    set o [options ntap_ring {-net VDD -around {} -kit {}} $args]
+    if {[dict get $o -kit] ne ""} { check_kit [dict get $o -kit] } else { check_kit $lortile::kit }
+    if {[dict get $o -net] eq ""} { error "lortile: ntap_ring -net is empty" }
+    return [wrap_ring ntap_ring $cell ntap [dict get $o -net] [dict get $o -around]]
+}
+
+# Draw a deep n-well under a cell drawn before, with its closed n-well and N+ tap ring
+proc lortile::dnw_ring {cell args} {
+    set o [options dnw_ring {-net VDD -around {} -kit {}} $args]
+    if {[dict get $o -kit] ne ""} { check_kit [dict get $o -kit] } else { check_kit $lortile::kit }
+    if {[dict get $o -net] eq ""} { error "lortile: dnw_ring -net is empty" }
+    return [wrap_ring dnw_ring $cell dnw [dict get $o -net] [dict get $o -around]]
+}
+
+# Place a cell drawn before and draw a ring of one kind around it; the
+# inner cell's buses are carried out over the ring in metal 2, and those of
+# the ring's net are joined to it
+proc lortile::wrap_ring {proc cell kind net inner} {
+    if {$inner eq ""} { error "lortile: $proc -around is empty" }
     if {![info exists lortile::cellinfo($inner)]} {
-        error "lortile: ptap_ring -around names $inner, which this library has not drawn"
+        error "lortile: $proc -around names $inner, which this library has not drawn"
     }
     set info $lortile::cellinfo($inner)
     begin_cell $cell
     box 0 0 0 0
     getcell $inner child 0 0 parent 0 0
-
-    # Ring around the inner cell, its buses carried out over the ring
     lassign [dict get $info bbox] x1 y1 x2 y2
-    set margin [expr {[rule_margin] - 500}]
-    set box [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
-    draw_ring {*}$box
-    set placed [lmap b [dict get $info buses] {concat [lrange $b 0 3] [lindex $box 0] [lindex $box 2]}]
-    draw_buses $placed [lindex $box 0] [lindex $box 2]
+
+    switch -- $kind {
+        ptap {
+            # Keep the P+ taps clear of any n-well the inner cell holds
+            set margin [expr {[rule_margin] + [rule difftap.20]}]
+            set box [grow_box [dict get $info bbox] $margin]
+            draw_ring {*}$box
+            set outer $box
+        }
+        ntap {
+            # N+ taps in an n-well that covers the ring and all it holds
+            set margin [expr {[rule_margin] - 500}]
+            set box [grow_box [dict get $info bbox] $margin]
+            draw_ring {*}$box mvnsd mvnsc
+            set outer [grow_box $box [rule difftap.19]]
+            rect nwell {*}$outer
+        }
+        dnw {
+            # The n-well band straddles the deep n-well edge, the taps in its middle
+            set inside [rule nwell.5a,7]
+            set outside [rule nwell.5a]
+            set deep [grow_box [dict get $info bbox] [expr {$inside + [rule difftap.11] + 500}]]
+            set box [grow_box $deep [expr {-($inside - [ring_width]) / 2}]]
+            rect dnwell {*}$deep
+            foreach band [band_rects [grow_box $deep $outside] [expr {$inside + $outside}]] {
+                rect nwell {*}$band
+            }
+            draw_ring {*}$box nsd nsc
+            set outer [grow_box $deep $outside]
+        }
+    }
+
+    # A ring net that no inner bus carries gets a bus along the ring's lower side
+    set buses [dict get $info buses]
+    if {[lsearch -index 0 $buses $net] < 0} {
+        lappend buses [list $net [expr {[lindex $box 1] + [ring_width] / 2}] ring [bus_width]]
+    }
+    extend_buses $buses $box
+    set placed [lmap b $buses {concat [lrange $b 0 3] [lindex $box 0] [lindex $box 2]}]
     ring_vias $placed $net $box
     set ports [dict get $info ports]
     if {$net ni $ports} { lappend ports $net }
-    set lortile::cellinfo($cell) [dict create bbox $box content [dict get $info bbox] ports $ports buses $placed]
-    record_ring $cell ptap $net $box
+    set lortile::cellinfo($cell) [dict create bbox $outer \
+        content [dict get $info bbox] ports $ports buses $placed]
+    record_ring $cell $kind $net $box
     label_ports $ports $placed $net $box
     return [end_cell $cell $ports [list [list subckt $inner [dict get $info ports]]]]
+}
+
+# Grow a box by d on every side
+proc lortile::grow_box {box d} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]]
+}
+
+# Four rectangles of a band of width w inside a box
+proc lortile::band_rects {box w} {
+    lassign $box x1 y1 x2 y2
+    return [list [list $x1 $y1 $x2 [expr {$y1 + $w}]] [list $x1 [expr {$y2 - $w}] $x2 $y2] \
+        [list $x1 $y1 [expr {$x1 + $w}] $y2] [list [expr {$x2 - $w}] $y1 $x2 $y2]]
+}
+
+# Carry buses out to both sides of a box in metal 2 only
+proc lortile::extend_buses {buses box} {
+    lassign $box bx1 by1 bx2 by2
+    foreach bus $buses {
+        lassign $bus net y side width x1 x2
+        set half [expr {$width / 2}]
+        rect m2 $bx1 [expr {$y - $half}] $bx2 [expr {$y + $half}]
+    }
 }

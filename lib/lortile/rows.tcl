@@ -64,7 +64,7 @@ proc lortile::row_pitch {dev ln units} {
 }
 
 # Draw one row; side is the gate side (bottom or top) and y0 the diffusion bottom
-proc lortile::draw_row {dev wn ln units pitch x0 y0 side bulk taps} {
+proc lortile::draw_row {dev wn ln units pitch x0 y0 side bulk taps {well 1}} {
     set m [row_metrics $dev $ln]
     dict with m {}
     set sign [expr {$side eq "bottom" ? -1 : 1}]
@@ -168,16 +168,18 @@ proc lortile::draw_row {dev wn ln units pitch x0 y0 side bulk taps} {
         error "lortile: dummies need the bulk taps of the row"
     }
 
-    # Well around a PMOS row and its taps
+    # Well around a PMOS row and its taps, unless the caller draws one for several rows
+    set well_box {}
     if {[dict get $dev well] ne ""} {
         if {!$taps} { error "lortile: a row in an n-well needs its taps" }
         set enclosure [rule difftap.17]
-        rect [dict get $dev well] [expr {$left_edge - $enclosure}] [expr {$y0 - $enclosure}] \
-            [expr {$right_edge + $enclosure}] [expr {$y1 + $enclosure}]
+        set well_box [list [expr {$left_edge - $enclosure}] [expr {$y0 - $enclosure}] \
+            [expr {$right_edge + $enclosure}] [expr {$y1 + $enclosure}]]
+        if {$well} { rect [dict get $dev well] {*}$well_box }
     }
 
     set gate_side_far [offset $edge $sign $pad_far]
-    return [dict create columns $columns gates $gates taps $tap_columns bulk $bulk \
+    return [dict create columns $columns gates $gates taps $tap_columns bulk $bulk units $units well_box $well_box \
         left $left_edge right $right_edge side $side edge $edge sign $sign \
         far_edge [expr {$side eq "bottom" ? $y1 : $y0}] gate_side_far $gate_side_far \
         m1pad [dict get $m m1pad_far] m1_end [dict get $m m1_end] half_m1 $half_m1]
@@ -193,26 +195,7 @@ proc lortile::bus_width {} {
 # get a wide bus of metal 2 and metal 3 of the given width in nm.
 proc lortile::row_buses {row {straps {}} {first_gate 300} {first_mid 300}} {
     set sign [dict get $row sign]
-    set gate_nets {}
-    foreach gate [dict get $row gates] {
-        set net [lindex $gate 1]
-        if {$net ni $gate_nets} { lappend gate_nets $net }
-    }
-    set outer_nets {}
-    set mid_nets {}
-    foreach column [dict get $row columns] {
-        lassign $column x net role routed
-        if {!$routed} { continue }
-        if {$role eq "outer"} {
-            if {$net ni $gate_nets && $net ni $outer_nets} { lappend outer_nets $net }
-        } elseif {$net ni $mid_nets} {
-            lappend mid_nets $net
-        }
-    }
-    set bulk [dict get $row bulk]
-    if {[llength [dict get $row taps]] && $bulk ni $gate_nets && $bulk ni $outer_nets} {
-        lappend outer_nets $bulk
-    }
+    lassign [row_nets [dict get $row units] [dict get $row bulk]] gate_nets outer_nets mid_nets
 
     # Stack the buses outward, each a metal 3 spacing from the last
     set gap [expr {max([rule met2.2], 300)}]
@@ -286,15 +269,17 @@ proc lortile::route_row {row buses} {
 }
 
 # Draw the buses between two x positions; a strap is metal 2 under metal 3
-proc lortile::draw_buses {buses x1 x2} {
+proc lortile::draw_buses {buses x1 x2 {m3_x1 {}} {m3_x2 {}}} {
+    if {$m3_x1 eq ""} { set m3_x1 $x1 }
+    if {$m3_x2 eq ""} { set m3_x2 $x2 }
     foreach bus $buses {
         lassign $bus net y side width
         set half [expr {$width / 2}]
         rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
         if {$width > [bus_width]} {
             set inset 200
-            rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-            rect via2 [expr {$x1 + $inset}] [expr {$y - $half + $inset}] [expr {$x2 - $inset}] [expr {$y + $half - $inset}]
+            rect m3 $m3_x1 [expr {$y - $half}] $m3_x2 [expr {$y + $half}]
+            rect via2 [expr {$m3_x1 + $inset}] [expr {$y - $half + $inset}] [expr {$m3_x2 - $inset}] [expr {$y + $half - $inset}]
         }
     }
 }
@@ -400,6 +385,8 @@ proc lortile::finish_cell {proc cell rows buses ring ports devices {inner {}}} {
     foreach r $rows { lappend ys [dict get $r gate_side_far] [dict get $r far_edge] }
     set bottom [tcl::mathfunc::min {*}$ys]
     set top [tcl::mathfunc::max {*}$ys]
+    set rows_right $right
+    set right [join_buses $buses $ring $right]
 
     # Ports default to every bus net but the inner ones, then the ring net
     set nets {}
@@ -422,8 +409,8 @@ proc lortile::finish_cell {proc cell rows buses ring ports devices {inner {}}} {
         set x2 [expr {$right + 500}]
         set bbox [list $x1 $bottom $x2 $top]
     }
-    draw_buses $buses $x1 $x2
-    set placed [lmap b $buses {concat [lrange $b 0 3] $x1 $x2}]
+    draw_buses $buses $x1 $x2 $left $rows_right
+    set placed [lmap b $buses {concat [lrange $b 0 3] $left $rows_right}]
     if {$ring ne ""} { ring_vias $placed $ring $bbox }
     foreach bus $placed {
         lassign $bus net y side width

@@ -21,6 +21,11 @@ namespace eval lortile {
         difftap.22+23  0.36
         hvi.5          0.70
         nwell.1        0.84
+        nwell.2a       1.27
+        nwell.8        2.00
+        nwell.5a       0.40
+        nwell.5a,7     1.03
+        dnwell.2       3.00
         poly.1a        0.15
         poly.2         0.21
         poly.4         0.075
@@ -53,6 +58,17 @@ namespace eval lortile {
         met2.2         0.14
         met2.4         0.055
         met2.5         0.085
+        met2.3b        0.28
+        met1.6         0.083
+        met2.6         0.0676
+        via2.4a        0.085
+        met3.3d        0.40
+        met3.4         0.065
+        met3.6         0.24
+        via2.1a        0.20
+        via2.4         0.04
+        met3.1         0.30
+        met3.2         0.30
     }
 }
 
