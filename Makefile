@@ -1,6 +1,7 @@
 # Lortile build
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # The kit's magicrc takes PDK_ROOT from the environment and otherwise looks
@@ -23,13 +24,16 @@ build:
 # Run the tests on the build
 test:
 	python3 -m pytest -q tests
+	$(PYTHON_EXE) checks/layout_check.py build/layout/requirements.json build/gds
 
-# Sign off every configuration, then compare segment 1 with its hand value
+# Sign off every configuration, then compare the segment, mirror and coupling figures with their hand values
 # Every step runs even when one fails, so each verdict is printed.
 signoff:
 	@status=0; \
 	signoff run signoff/primitives.toml || status=1; \
 	python3 checks/hand.py build/signoff/primitives/spec/segment_ratio/tt/run.log || status=1; \
+	python3 checks/mirror_hand.py build/signoff/primitives/spec/mirror_ratio/tt/run.log || status=1; \
+	python3 checks/coupling_hand.py build/signoff/primitives/spec/shield_coupling/tt/run.log || status=1; \
 	signoff run signoff/driver_pair.toml || status=1; \
 	exit $$status
 

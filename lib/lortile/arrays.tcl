@@ -86,10 +86,10 @@ proc lortile::cascode_mirror {cell args} {
     set index 0
     foreach ratio $ratios {
         incr index
-        set units [expr {$ratio * $ref}]
-        if {![string is integer -strict $ratio] || $ratio < 1 || $units % 2} {
+        if {![string is integer -strict $ratio] || $ratio < 1} {
             error "lortile: cascode_mirror -ratios must hold whole numbers of at least 1, not '$ratio'"
         }
+        set units [expr {$ratio * $ref}]
         lappend tokens O$index [expr {$units / 2}]
         dict set nets O$index [list $supply XR X$index IREF OUT$index]
         lappend outputs OUT$index

@@ -33,6 +33,7 @@ source [file join $lortile::here stack.tcl]
 source [file join $lortile::here cascode.tcl]
 source [file join $lortile::here arrays.tcl]
 source [file join $lortile::here records.tcl]
+source [file join $lortile::here shield.tcl]
 
 # Set the kit and the output folder for every proc that follows
 proc lortile::setup {args} {
@@ -160,6 +161,10 @@ proc lortile::write_netlist {path cell ports devices} {
             puts $out "X$index [join $nets] $name"
             continue
         }
+        if {[lindex $device 0] eq "raw"} {
+            puts $out [lindex $device 1]
+            continue
+        }
         lassign $device model drain gate source bulk w l
         incr index
         puts $out [format "XM%d %s %s %s %s %s w=%s l=%s" $index $drain $gate $source $bulk \
@@ -168,3 +173,4 @@ proc lortile::write_netlist {path cell ports devices} {
     puts $out ".ends $cell"
     close $out
 }
+

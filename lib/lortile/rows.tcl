@@ -31,7 +31,7 @@ proc lortile::row_metrics {dev ln} {
     set pc_far [expr {$pc_near + [rule licon.1]}]
     set pad_near [expr {$pc_near - [rule li.5]}]
     set pad_far [expr {$pc_far + [rule li.5]}]
-    while {($pad_far - $pad_near) * $cw < [rule li.6] * 1000} { incr pad_far 5 }
+    while {($pad_far - $pad_near) * $cw < [area_rule li.6]} { incr pad_far 5 }
     dict set metrics pc_near $pc_near
     dict set metrics pc_far $pc_far
     dict set metrics pad_near $pad_near

@@ -69,6 +69,18 @@ namespace eval lortile {
         via2.4         0.04
         met3.1         0.30
         met3.2         0.30
+        via3.1         0.20
+        via3.4         0.06
+        met4.1         0.30
+        met4.3         0.065
+        capm.1         1.00
+        capm.2a        0.84
+        capm.3         0.14
+        capm.4         0.14
+        poly.9         0.48
+        licon.1b       0.19
+        licon.1c       2.00
+        p+poly.1a      0.35
     }
 }
 
@@ -79,4 +91,13 @@ proc lortile::rule {name} {
         error "lortile: rule $name is not in the rule table"
     }
     return [expr {round($rules($name) * 1000)}]
+}
+
+# Look up one area rule in square nanometres
+proc lortile::area_rule {name} {
+    variable rules
+    if {![info exists rules($name)]} {
+        error "lortile: rule $name is not in the rule table"
+    }
+    return [expr {round($rules($name) * 1e6)}]
 }

@@ -1,0 +1,47 @@
+* Sinking cascode mirror with output 1 doubled to 8 fingers
+.subckt ex_mirror_sink IREF OUT1 OUT2 VSS
+XM1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM3 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM4 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM5 XR XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM6 XR XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM7 XR XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM8 XR XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM9 X1 XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM10 X1 XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM11 X1 XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM12 X1 XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM13 X1 XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM14 X1 XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM15 X1 XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM16 X1 XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM17 X2 XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM18 X2 XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM19 X2 XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM20 X2 XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM21 X2 XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM22 X2 XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM23 X2 XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM24 X2 XR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XM25 IREF IREF XR VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM26 IREF IREF XR VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM27 IREF IREF XR VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM28 IREF IREF XR VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM29 OUT1 IREF X1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM30 OUT1 IREF X1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM31 OUT1 IREF X1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM32 OUT1 IREF X1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM33 OUT1 IREF X1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM34 OUT1 IREF X1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM35 OUT1 IREF X1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM36 OUT1 IREF X1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM37 OUT2 IREF X2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM38 OUT2 IREF X2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM39 OUT2 IREF X2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM40 OUT2 IREF X2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM41 OUT2 IREF X2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM42 OUT2 IREF X2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM43 OUT2 IREF X2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM44 OUT2 IREF X2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+.ends ex_mirror_sink
