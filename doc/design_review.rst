@@ -22,7 +22,7 @@ The plan of the driver pair was read once before any part was built, by three re
    * - R3
      - The library has no PMOS
      - An example PMOS row, N+ ring and enable driver signed off in ``primitives.toml``.
-     - In part. ``device_row`` draws ``pfet_g5v0d10v5`` in its own n-well with N+ taps, and ``ex_pfet_thick_row`` passes DRC, LVS and extraction in ``primitives.toml`` (CI run of the library core). There is no ``ntap_ring`` procedure and no enable driver cell yet.
+     - Shown. ``device_row`` draws ``pfet_g5v0d10v5`` in its own n-well, ``ntap_ring`` draws the N+ ring, ``cascode_mirror`` sources with a PMOS pair, and ``enable_driver`` puts its pull-up in an n-well tied to VCG. ``ex_pfet_thick_row``, ``ex_ntap_ring``, ``ex_mirror_source`` and ``ex_enable_driver`` pass DRC, LVS and extraction in ``signoff run signoff/primitives.toml``, and ``mirror_ratio`` holds the sourcing ratios at tt, ss and ff and over 20 mismatch samples.
    * - R4
      - The VB replica cannot sit at VX
      - The quiescent current at tt, ss and ff against IREF times the ratio, and a phase-margin run of the bias loop.
@@ -50,7 +50,7 @@ The plan of the driver pair was read once before any part was built, by three re
    * - L5
      - The layout check passes an empty requirements list
      - Test cases for an empty file, a garbled line and a deleted entry, each of which must fail.
-     - Open. There is no layout check, no ``layout/requirements.tcl`` and no test case.
+     - Shown. ``checks/layout_check.py`` reads ``build/layout/requirements.json``, which the layout build writes after ``params.tcl`` and ``layout/requirements.tcl``, with every ring and shield the library drew. ``tests/test_layout_check.py`` runs an empty file, a garbled line, a truncated file, no required entry and a drawn ring that the list omits (the deleted entry), and each must fail. The check passes on the build in ``make test``. The two fault entries that remove a ring and a shield come with the faults.
    * - B1
      - The time budget was set on 8 cores
      - ``doc/budget.md`` with the timed 2-core run, renewed whenever a bench, fault, corner or sample count is added.

@@ -13,6 +13,7 @@ proc build_all {root} {
     uplevel #0 [list source [file join $root layout examples.tcl]]
     uplevel #0 [list source [file join $root layout segment_array.tcl]]
     uplevel #0 [list source [file join $root layout examples_shield.tcl]]
+    uplevel #0 [list source [file join $root layout examples_passives.tcl]]
 
     # List the rings and shields for the layout check
     uplevel #0 [list source [file join $root layout requirements.tcl]]

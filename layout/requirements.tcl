@@ -3,7 +3,7 @@
 # Every standalone cell keeps its P+ ring on VSS around its content
 foreach cell {ex_nfet_row ex_nfet_thick_row ex_pfet_thick_row ex_interdigitated ex_cascode_stack
         ex_ptap_ring segment_array ex_common_centroid ex_mirror_sink ex_mirror_source ex_enable_driver
-        ex_ntap_ring ex_dnw_ring ex_lines_bare ex_shield_strip} {
+        ex_ntap_ring ex_dnw_ring ex_lines_bare ex_shield_strip ex_mim_cap ex_poly_res} {
     lortile::require ring $cell ptap VSS [lortile::region $cell]
 }
 

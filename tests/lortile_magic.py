@@ -93,12 +93,16 @@ def read_mag(path):
     layers = {}
     ports = []
     labels = []
-    scale = None
+    # Magic leaves out magscale when every edge lies on its lambda grid
+    scale = LAMBDA_UM
+    seen_tech = False
     layer = None
     for line in Path(path).read_text().splitlines():
         fields = line.split()
         if not fields:
             continue
+        if fields[0] == "tech":
+            seen_tech = True
         if fields[0] == "magscale":
             scale = LAMBDA_UM * int(fields[1]) / int(fields[2])
         elif fields[0] == "<<":
@@ -111,8 +115,8 @@ def read_mag(path):
             if not labels:
                 raise ValueError(f"{path}: port line without a label: {line}")
             ports.append((int(fields[1]), labels[-1]))
-    if scale is None:
-        raise ValueError(f"{path}: no magscale line")
+    if not seen_tech:
+        raise ValueError(f"{path}: no tech line, so this is no Magic layout")
     rects = {name: [tuple(value * scale for value in rect) for rect in items] for name, items in layers.items()}
     return {"rects": rects, "ports": ports, "labels": labels}
 

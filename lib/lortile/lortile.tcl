@@ -34,6 +34,7 @@ source [file join $lortile::here cascode.tcl]
 source [file join $lortile::here arrays.tcl]
 source [file join $lortile::here records.tcl]
 source [file join $lortile::here shield.tcl]
+source [file join $lortile::here passives.tcl]
 
 # Set the kit and the output folder for every proc that follows
 proc lortile::setup {args} {

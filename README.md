@@ -21,8 +21,8 @@ While you work, use the Makefile:
 | Command | What it does |
 | --- | --- |
 | `make build` | builds every layout, GDS and netlist into `build/` |
-| `make test` | runs the tests, which need `make build` first |
-| `make signoff` | signs off `signoff/primitives.toml`, then `signoff/driver_pair.toml` |
+| `make test` | runs the tests and the layout check of rings and shields, which need `make build` first |
+| `make signoff` | signs off `signoff/primitives.toml`, compares its bench figures with their hand values, then signs off `signoff/driver_pair.toml` |
 | `make` | `make build`, `make test` and `make signoff`, in that order |
 | `make characterise` | runs the long forms of the benches (none exists yet) |
 | `make clean` | removes `build/` |
@@ -53,13 +53,15 @@ signoff sim signoff/primitives.toml segment_ratio --schematic --corner tt
 | --- | --- |
 | `lib/lortile/` | the Tcl package `lortile`, with its rule table `rules.tcl` |
 | `layout/build.tcl` | the Magic script that builds every cell into `build/layout/` and `build/gds/` |
+| `layout/examples*.tcl` | one example cell of every procedure, signed off in `primitives.toml` |
+| `layout/requirements.tcl` | the rings and shields that the layout check asks for |
 | `design/params.tcl` | the sizes of both paths and the bias |
 | `design/schematic.tcl` | writes the schematic netlist of the segment array from `params.tcl`, apart from the layout code |
 | `benches/` | ngspice testbenches |
-| `checks/` | the project's own checks and hand calculations |
+| `checks/` | the layout check (`layout_check.py`, run with the KLayout Python in `$PYTHON_EXE`) and the hand calculations of the segment, mirror and coupling figures |
 | `signoff/` | sign-off configurations, the locked limits copy and `pending` |
 | `tests/` | pytest tests, with `cases/` written here and `fixtures/` taken from elsewhere |
-| `doc/` | the design review table and the time budget |
+| `doc/` | the design review table, the time budget and the note on shielded lines |
 | `.ci/run` | the CI script |
 | `build/` | everything generated, never committed |
 
