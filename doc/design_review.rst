@@ -54,7 +54,7 @@ The plan of the driver pair was read once before any part was built, by three re
    * - B1
      - The time budget was set on 8 cores
      - ``doc/budget.md`` with the timed 2-core run, renewed whenever a bench, fault, corner or sample count is added.
-     - Open until the large items exist. ``doc/budget.md`` holds the 50-minute budget, the run-count table and the first timed 2-core run (47 s), which holds none of the driver pair benches yet.
+     - Open until the large items exist. ``doc/budget.md`` holds the 50-minute budget, the run-count table and the timed 2-core runs (81 s with the whole library), which hold none of the driver pair benches yet.
    * - B2
      - The modes transient overruns
      - The modes bench time per run in ``doc/budget.md``, and the swapped-enable fault caught by the ten windows.

@@ -20,7 +20,7 @@ Time it and record it in the table at the end each time a bench, fault, corner o
 | swapped-enable fault | decoder rebuild, 3 modes runs | 9 min | no |
 | layout faults | 2 rebuilds with DRC or LVS, 2 layout checks | 8 min | no |
 | DRC, LVS, extraction of the block | 1 pass each | 6 min | no |
-| primitives configuration | every example cell, mirror and shield benches | 8 min | in part: six example cells and the segment array with its `segment_ratio` bench at 3 corners, no mirror or shield bench |
+| primitives configuration | every example cell, mirror and shield benches | 8 min | yes: 16 example cells and the segment array, with `segment_ratio`, `mirror_ratio` (and 20 mismatch samples) and `shield_coupling` |
 | build and tests | `make build`, `make test` | 6 min | yes |
 
 The estimates sum to about 90 CPU minutes, or 45 minutes on 2 cores when the runs spread over both.
@@ -32,3 +32,4 @@ Each row is one timed run of `taskset -c 0,1 bash .ci/run` on a clean clone with
 | Milestone | Wall time on 2 cores | What ran |
 | --- | --- | --- |
 | Library core and segment array | 47 s | build of 8 cells, 91 tests, DRC, LVS and extraction of 7 cells, `segment_ratio` at 3 corners, hand check, `driver_pair` open |
+| Rest of the library and its benches | 81 s | build of 24 cells, 414 tests, layout check of 42 entries, DRC, LVS and extraction of 17 cells, `segment_ratio`, `mirror_ratio` and `shield_coupling` at 3 corners, 20 mismatch samples of `mirror_ratio` at tt, three hand checks, `driver_pair` open |
