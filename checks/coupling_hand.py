@@ -8,6 +8,11 @@ import re
 import sys
 from pathlib import Path
 
+# Find bench_log beside this script, also when a test loads the script by its path
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from bench_log import NUMBER, CheckError
+from bench_log import read_named as read_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 EXAMPLES = ROOT / "layout" / "examples_shield.tcl"
 BARE_CELL = "ex_lines_bare"
@@ -23,45 +28,9 @@ BENCH_FIGURES = ("coupling_bare_ff",)
 # Magic layer names of the line layers in the kit's tech file
 TECH_LAYERS = {"m2": "allm2", "m3": "allm3"}
 
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-LEADING_NAME = re.compile(r"\s*([A-Za-z_][\w.]*)")
-FIGURE_LINE = re.compile(r"\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*")
-
-
-class CheckError(Exception):
-    pass
-
 
 def report(message):
     print(f"coupling_hand: {message}", flush=True)
-
-
-def read_figures(path, names):
-    """The figures named in names, from the lines 'name = number' of a bench output."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"no bench output at {path}")
-
-    values = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        leading = LEADING_NAME.match(line)
-        if not leading or leading[1].lower() not in names:
-            continue
-        name = leading[1].lower()
-        match = FIGURE_LINE.fullmatch(line)
-        if not match or not NUMBER.fullmatch(match[2]):
-            raise CheckError(f"{path}:{number}: garbled line '{line.strip()}'")
-        value = float(match[2])
-        if not math.isfinite(value):
-            raise CheckError(f"{path}:{number}: {name} is not a finite number")
-        if name in values and values[name] != value:
-            raise CheckError(f"{path}:{number}: {name} is printed twice with different values")
-        values[name] = value
-
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise CheckError(f"{path} has no {', '.join(missing)}")
-    return values
 
 
 def read_cell_options(path, cell):

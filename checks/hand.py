@@ -2,13 +2,17 @@
 # Hand check of the segment current
 
 import argparse
-import math
 import os
 import re
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+# Find bench_log beside this script, also when a test loads the script by its path
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bench_log
+from bench_log import NUMBER, CheckError
 
 ROOT = Path(__file__).resolve().parent.parent
 FINGER_DECK = ROOT / "checks" / "hand_finger.sp"
@@ -25,14 +29,7 @@ INPUT_DEVICE = "nfet_01v8"
 CASCODE_DEVICE = "nfet_g5v0d10v5"
 BENCH_FIGURES = ("id_p1_ma", "id_n1_ma")
 
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-LEADING_NAME = re.compile(r"\s*([A-Za-z_][\w.]*)")
-FIGURE_LINE = re.compile(r"\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|error:|warning from checkvalid|simulation\(s\) aborted|timestep too small", re.I)
-
-
-class CheckError(Exception):
-    pass
 
 
 def report(message):
@@ -40,29 +37,8 @@ def report(message):
 
 
 def read_figures(path, names):
-    """The figures named in names, from the lines 'name = number' of a bench output."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"no bench output at {path}")
-
-    values = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        leading = LEADING_NAME.match(line)
-        if not leading or leading[1].lower().rsplit(".", 1)[-1] not in names:
-            continue
-        name = leading[1].lower().rsplit(".", 1)[-1]
-        match = FIGURE_LINE.fullmatch(line)
-        if not match or not NUMBER.fullmatch(match[2]):
-            raise CheckError(f"{path}:{number}: garbled line '{line.strip()}'")
-        value = float(match[2])
-        if name in values and values[name] != value:
-            raise CheckError(f"{path}:{number}: {name} is printed twice with different values")
-        values[name] = value
-
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise CheckError(f"{path} has no {', '.join(missing)}")
-    return values
+    """The figures named in names, from the lines 'name = number' of a bench output, with or without a plot name."""
+    return bench_log.read_named(path, names, qualified=True)
 
 
 def tcl_words(text, where):

@@ -6,6 +6,11 @@ import re
 import sys
 from pathlib import Path
 
+# Find bench_log beside this script, also when a test loads the script by its path
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bench_log
+from bench_log import NUMBER, CheckError
+
 ROOT = Path(__file__).resolve().parent.parent
 LAYOUT = ROOT / "build" / "layout"
 
@@ -17,16 +22,9 @@ TOLERANCE = 0.05
 # Bench prefix and the cell whose netlist it simulates
 MIRRORS = {"sink": "ex_mirror_sink", "source": "ex_mirror_source"}
 
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
 RATIO_NAME = re.compile(rf"({'|'.join(MIRRORS)})_ratio_(\d+)")
-LEADING_NAME = re.compile(r"\s*([A-Za-z_]\w*)")
 OUTPUT_PORT = re.compile(r"OUT([1-9]\d*)")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I)
-
-
-class CheckError(Exception):
-    pass
 
 
 def report(message):
@@ -155,30 +153,12 @@ def hand_ratios(ports, fingers, where):
 
 def read_figures(path):
     """Every 'prefix_ratio_k = number' of a bench log, as {(prefix, k): value}."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"no bench log at {path}")
-    text = path.read_text(errors="replace")
-    if not text.strip():
-        raise CheckError(f"{path} is empty")
+    def figure(name):
+        match = RATIO_NAME.fullmatch(name)
+        return (match[1], int(match[2])) if match else None
 
-    figures = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if ERROR_LINE.search(line):
-            raise CheckError(f"{path}:{number}: the simulator reported '{line.strip()}'")
-        leading = LEADING_NAME.match(line)
-        if not leading or not RATIO_NAME.fullmatch(leading[1]):
-            continue
-        match = FIGURE_LINE.fullmatch(line)
-        if not match or not NUMBER.fullmatch(match[2]):
-            raise CheckError(f"{path}:{number}: garbled line '{line.strip()}'")
-        name = RATIO_NAME.fullmatch(match[1])
-        key = (name[1], int(name[2]))
-        value = float(match[2])
-        if key in figures and figures[key] != value:
-            raise CheckError(f"{path}:{number}: {match[1]} is printed twice with different values")
-        figures[key] = value
-    return figures
+    # Read names without a plot part, so that a line such as sink_ratio_1.x = 1 fails as garbled
+    return bench_log.read_figures(path, figure, what="bench log", errors=ERROR_LINE, name=r"[A-Za-z_]\w*")
 
 
 def agrees(measured, expected, tolerance=TOLERANCE):

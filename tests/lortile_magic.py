@@ -7,6 +7,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "lib"
 
@@ -88,6 +90,56 @@ def run_cases(cases, workdir, timeout=120):
     return results, outdir
 
 
+def run_batch(cases, workdir, label="cases"):
+    """Run the cases as run_cases does, and fail the test when Magic stops early or skips a case."""
+    print(f"running {len(cases)} {label} in one Magic session under {workdir}")
+    try:
+        results, outdir = run_cases(cases, workdir)
+    except (MagicError, OSError) as error:
+        pytest.fail(f"the Magic run did not finish: {error}", pytrace=False)
+    missing = [name for name, body in cases if name not in results]
+    if missing:
+        pytest.fail(f"no result from Magic for {missing}", pytrace=False)
+    return results, outdir
+
+
+def refusal_cases(bad_cases, prefix):
+    """Cases of (name, command, words) whose cells are named prefix + name."""
+    return [(name, command.format(cell=f"{prefix}{name}")) for name, command, words in bad_cases]
+
+
+def refusal_params(bad_cases):
+    return [pytest.param(name, words, id=name) for name, command, words in bad_cases]
+
+
+def succeeded(results, name):
+    """The result text of a case, failing the test when the case was refused."""
+    status, text = results[name]
+    if status != "ok":
+        pytest.fail(f"{name} was refused: {text}", pytrace=False)
+    return text
+
+
+def names_word(message, word):
+    return re.search(rf"(?<![\w.-]){re.escape(word)}(?![\w.])", message) is not None
+
+
+def assert_refused(results, outdir, name, words, prefix):
+    """The case failed, its message names every word, and its cell left no file."""
+    status, text = results[name]
+    assert status == "error", f"{name} was accepted"
+    for word in words:
+        assert names_word(text, word), f"message does not name {word}: {text}"
+    assert not list(outdir.glob(f"{prefix}{name}.*")), "a refused cell left files behind"
+
+
+def assert_ports_labelled(mag, ports):
+    """The port labels of a layout are numbered 1 up and follow the subcircuit's ports."""
+    labelled = sorted(mag["ports"])
+    assert [index for index, name in labelled] == list(range(1, len(ports) + 1)), labelled
+    assert [name for index, name in labelled] == ports, f"labels {labelled}, subcircuit ports {ports}"
+
+
 def read_mag(path):
     """Rects per layer in um, and the port labels as (index, text) in file order."""
     layers = {}
@@ -121,8 +173,11 @@ def read_mag(path):
     return {"rects": rects, "ports": ports, "labels": labels}
 
 
-def read_subckt(path, cell):
-    """Ports and device lines of one subcircuit of a SPICE file."""
+def read_subckt(path, cell, prefix="XM"):
+    """Ports and the device lines of one subcircuit whose names start with prefix.
+
+    Each device has its nets, model and sizes, and a MOS line (XM) also its terminals, w and l.
+    """
     ports = None
     devices = []
     inside = False
@@ -135,15 +190,23 @@ def read_subckt(path, cell):
             ports = fields[2:]
         elif fields[0].lower() == ".ends" and inside:
             break
-        elif inside and fields[0].upper().startswith("XM"):
-            if len(fields) != 8:
-                raise ValueError(f"{path}: device line has {len(fields)} fields: {line}")
-            sizes = dict(field.split("=", 1) for field in fields[6:8])
-            devices.append({"name": fields[0], "drain": fields[1], "gate": fields[2], "source": fields[3],
-                            "bulk": fields[4], "model": fields[5], "w": float(sizes["w"]), "l": float(sizes["l"])})
+        elif inside and fields[0].upper().startswith(prefix):
+            names = [field for field in fields[1:] if "=" not in field]
+            sizes = {key: float(value) for key, value in (field.split("=", 1) for field in fields[1:] if "=" in field)}
+            device = {"name": fields[0], "nets": names[:-1], "model": names[-1], "sizes": sizes}
+            if fields[0].upper().startswith("XM"):
+                if len(fields) != 8 or len(names) != 5 or set(sizes) != {"w", "l"}:
+                    raise ValueError(f"{path}: device line is not 4 nets, a model, w and l: {line}")
+                device.update(zip(("drain", "gate", "source", "bulk"), names), w=sizes["w"], l=sizes["l"])
+            devices.append(device)
     if ports is None:
         raise ValueError(f"{path}: no subcircuit {cell}")
     return ports, devices
+
+
+def read_cell(outdir, cell, prefix="XM"):
+    """Layout and netlist of a drawn cell."""
+    return read_mag(outdir / f"{cell}.mag"), read_subckt(outdir / f"{cell}.spice", cell, prefix)
 
 
 def _touching(first, second):

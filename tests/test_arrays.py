@@ -1,6 +1,5 @@
 # Array, mirror, driver and ring tests
 
-import re
 import shlex
 from pathlib import Path
 
@@ -137,33 +136,16 @@ def run(tmp_path_factory):
     cases += [(cell, mirror_command(cell, *spec)) for cell, spec in MIRROR_CASES.items()]
     cases += [(cell, driver_command(cell, *spec)) for cell, spec in DRIVER_CASES.items()]
     cases += RING_CASES
-    cases += [(name, command.format(cell=f"arr_bad_{name}")) for name, command, words in BAD_CASES]
+    cases += magic.refusal_cases(BAD_CASES, "arr_bad_")
 
     # Extract the cells so that Magic names each channel's gate and well apart from the library's netlist
     cases += [(f"extract_{cell}", f"load {cell}; extract all") for cell in EXTRACTED]
-
-    workdir = tmp_path_factory.mktemp("arrays")
-    print(f"running {len(cases)} cases in one Magic session under {workdir}")
-    try:
-        results, outdir = magic.run_cases(cases, workdir)
-    except (magic.MagicError, OSError) as error:
-        pytest.fail(f"the Magic run did not finish: {error}", pytrace=False)
-    missing = [name for name, body in cases if name not in results]
-    if missing:
-        pytest.fail(f"no result from Magic for {missing}", pytrace=False)
-    return results, outdir
+    return magic.run_batch(cases, tmp_path_factory.mktemp("arrays"))
 
 
 def drawn(run, cell):
-    results, outdir = run
-    status, text = results[cell]
-    if status != "ok":
-        pytest.fail(f"{cell} was refused: {text}", pytrace=False)
-    return magic.read_mag(outdir / f"{cell}.mag"), magic.read_subckt(outdir / f"{cell}.spice", cell)
-
-
-def names_word(message, word):
-    return re.search(rf"(?<![\w.-]){re.escape(word)}(?![\w.])", message) is not None
+    magic.succeeded(run[0], cell)
+    return magic.read_cell(run[1], cell)
 
 
 def terminals(finger):
@@ -248,14 +230,9 @@ def centre(rect):
 
 # Refused parameters
 
-@pytest.mark.parametrize("name, words", [pytest.param(name, words, id=name) for name, command, words in BAD_CASES])
+@pytest.mark.parametrize("name, words", magic.refusal_params(BAD_CASES))
 def test_bad_parameter_is_refused(run, name, words):
-    results, outdir = run
-    status, text = results[name]
-    assert status == "error", f"{name} was accepted"
-    for word in words:
-        assert names_word(text, word), f"message does not name {word}: {text}"
-    assert not list(outdir.glob(f"arr_bad_{name}.*")), "a refused cell left files behind"
+    magic.assert_refused(*run, name, words, "arr_bad_")
 
 
 # Common-centroid arrays
@@ -512,6 +489,4 @@ def test_ntap_ring_taps_sit_in_its_well(run):
 @pytest.mark.parametrize("cell", sorted(CENTROID_CASES) + sorted(MIRROR_CASES) + sorted(DRIVER_CASES) + sorted(WRAPPED))
 def test_port_labels_match_subckt(run, cell):
     mag, (ports, fingers) = drawn(run, cell)
-    labelled = sorted(mag["ports"])
-    assert [index for index, name in labelled] == list(range(1, len(ports) + 1)), labelled
-    assert [name for index, name in labelled] == ports
+    magic.assert_ports_labelled(mag, ports)

@@ -126,41 +126,17 @@ SETUP_WORDS = ["kit", "nokit"]
 
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
-    cases = list(GOOD_CASES) + list(SEGMENT_CASES)
-    cases += [(name, command.format(cell=f"lib_bad_{name}")) for name, command, words in BAD_CASES]
-    cases += LAST_CASES
-    workdir = tmp_path_factory.mktemp("library")
-    print(f"running {len(cases)} cases in one Magic session under {workdir}")
-    try:
-        results, outdir = magic.run_cases(cases, workdir)
-    except (magic.MagicError, OSError) as error:
-        pytest.fail(f"the Magic run did not finish: {error}", pytrace=False)
-    missing = [name for name, body in cases if name not in results]
-    if missing:
-        pytest.fail(f"no result from Magic for {missing}", pytrace=False)
-    return results, outdir
+    cases = list(GOOD_CASES) + list(SEGMENT_CASES) + magic.refusal_cases(BAD_CASES, "lib_bad_") + LAST_CASES
+    return magic.run_batch(cases, tmp_path_factory.mktemp("library"))
 
 
 def succeeded(run, name):
-    results, outdir = run
-    status, text = results[name]
-    if status != "ok":
-        pytest.fail(f"{name} was refused: {text}", pytrace=False)
-    return text
-
-
-def read_cell(run, cell):
-    outdir = run[1]
-    return magic.read_mag(outdir / f"{cell}.mag"), magic.read_subckt(outdir / f"{cell}.spice", cell)
+    return magic.succeeded(run[0], name)
 
 
 def drawn(run, cell):
     succeeded(run, cell)
-    return read_cell(run, cell)
-
-
-def names_word(message, word):
-    return re.search(rf"(?<![\w.-]){re.escape(word)}(?![\w.])", message) is not None
+    return magic.read_cell(run[1], cell)
 
 
 # Rule table
@@ -178,15 +154,10 @@ def test_rule_table_refuses_missing_rule(run):
 
 # Parameter checks
 
-@pytest.mark.parametrize("name, words", [pytest.param(name, words, id=name) for name, command, words in BAD_CASES] +
+@pytest.mark.parametrize("name, words", magic.refusal_params(BAD_CASES) +
                          [pytest.param("kit_on_setup", SETUP_WORDS, id="kit_on_setup")])
 def test_bad_parameter_is_refused(run, name, words):
-    results, outdir = run
-    status, text = results[name]
-    assert status == "error", f"{name} was accepted"
-    for word in words:
-        assert names_word(text, word), f"message does not name {word}: {text}"
-    assert not list(outdir.glob(f"lib_bad_{name}.*")), "a refused cell left files behind"
+    magic.assert_refused(*run, name, words, "lib_bad_")
 
 
 def test_refused_setup_keeps_the_kit(run):
@@ -380,7 +351,7 @@ def test_segment_pattern_pairs_p_with_n(run):
 def test_segment_pattern_refuses_odd_unit_count(run):
     status, text = run[0]["pattern_odd"]
     assert status == "error", f"accepted as {text}"
-    assert "segment 1" in text and names_word(text, "3")
+    assert "segment 1" in text and magic.names_word(text, "3")
 
 
 def test_segment_pattern_centres_or_refuses_two_units(run):
@@ -415,7 +386,5 @@ def test_segment_array_netlist_follows_params(run):
 @pytest.mark.parametrize("cell", example_cells() + ["segment_array"])
 def test_port_labels_match_subckt(run, cell):
     succeeded(run, "segment_array" if cell == "segment_array" else "examples")
-    mag, (ports, devices) = read_cell(run, cell)
-    labelled = sorted(mag["ports"])
-    assert [index for index, name in labelled] == list(range(1, len(ports) + 1)), labelled
-    assert [name for index, name in labelled] == ports
+    mag, (ports, devices) = magic.read_cell(run[1], cell)
+    magic.assert_ports_labelled(mag, ports)

@@ -1,7 +1,6 @@
 # Passive device tests
 
 import re
-from pathlib import Path
 
 import pytest
 
@@ -97,69 +96,20 @@ def run(tmp_path_factory):
     cases += [(cell, tcl_mim(cell, case)) for cell, case in MIM_CASES.items()]
     cases += [(cell, tcl_res(cell, case)) for cell, case in RES_CASES.items()]
     cases.append(("pas_mim_bare", "lortile::mim_cap pas_mim_bare -w 4 -l 4 -top T -bottom B -ring {}"))
-    cases += [(name, command.format(cell=f"pas_bad_{name}")) for name, command, words in BAD_CASES]
-    workdir = tmp_path_factory.mktemp("passives")
-    print(f"running {len(cases)} passive cases in one Magic session under {workdir}")
-    try:
-        results, outdir = magic.run_cases(cases, workdir)
-    except (magic.MagicError, OSError) as error:
-        pytest.fail(f"the Magic run did not finish: {error}", pytrace=False)
-    missing = [name for name, body in cases if name not in results]
-    if missing:
-        pytest.fail(f"no result from Magic for {missing}", pytrace=False)
+    cases += magic.refusal_cases(BAD_CASES, "pas_bad_")
+    results, outdir = magic.run_batch(cases, tmp_path_factory.mktemp("passives"), "passive cases")
     if results["passives"][0] != "ok":
         pytest.fail(f"passives.tcl did not load: {results['passives'][1]}", pytrace=False)
     return results, outdir
 
 
 def succeeded(run, name):
-    status, text = run[0][name]
-    if status != "ok":
-        pytest.fail(f"{name} was refused: {text}", pytrace=False)
-    return text
-
-
-def names_word(message, word):
-    return re.search(rf"(?<![\w.-]){re.escape(word)}(?![\w.])", message) is not None
-
-
-def read_passives(path, cell):
-    """Ports and the X lines of one subcircuit, each as name, nets, model and sizes."""
-    ports = None
-    devices = []
-    inside = False
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".subckt" and fields[1] == cell:
-            inside = True
-            ports = fields[2:]
-        elif fields[0].lower() == ".ends" and inside:
-            break
-        elif inside and fields[0].upper().startswith("X"):
-            sizes = {key: float(value) for key, value in (field.split("=", 1) for field in fields if "=" in field)}
-            names = [field for field in fields[1:] if "=" not in field]
-            devices.append({"name": fields[0], "nets": names[:-1], "model": names[-1], "sizes": sizes})
-    if ports is None:
-        raise ValueError(f"{path}: no subcircuit {cell}")
-    return ports, devices
-
-
-def read_layout(path):
-    """Read a .mag; Magic leaves out the magscale line when every edge lies on its 10 nm grid."""
-    path = Path(path)
-    lines = path.read_text().splitlines()
-    if not any(line.startswith("magscale") for line in lines):
-        path = path.with_name(path.stem + ".scaled.mag")
-        path.write_text("\n".join(lines[:2] + ["magscale 1 1"] + lines[2:]) + "\n")
-    return magic.read_mag(path)
+    return magic.succeeded(run[0], name)
 
 
 def drawn(run, cell):
     succeeded(run, cell)
-    outdir = run[1]
-    return read_layout(outdir / f"{cell}.mag"), read_passives(outdir / f"{cell}.spice", cell)
+    return magic.read_cell(run[1], cell, prefix="X")
 
 
 def shapes(mag, layers):
@@ -175,21 +125,16 @@ def size_of(box):
 
 # Parameter checks
 
-@pytest.mark.parametrize("name, words", [pytest.param(name, words, id=name) for name, command, words in BAD_CASES])
+@pytest.mark.parametrize("name, words", magic.refusal_params(BAD_CASES))
 def test_bad_parameter_is_refused(run, name, words):
-    results, outdir = run
-    status, text = results[name]
-    assert status == "error", f"{name} was accepted"
-    for word in words:
-        assert names_word(text, word), f"message does not name {word}: {text}"
-    assert not list(outdir.glob(f"pas_bad_{name}.*")), "a refused cell left files behind"
+    magic.assert_refused(*run, name, words, "pas_bad_")
 
 
 def test_width_refusal_lists_the_kit_widths(run):
     status, text = run[0]["res_w_not_kit"]
     assert status == "error"
     for width in ("0.35", "0.69", "1.41", "2.85", "5.73"):
-        assert names_word(text, width), f"message does not list {width}: {text}"
+        assert magic.names_word(text, width), f"message does not list {width}: {text}"
 
 
 # MIM capacitors
@@ -285,19 +230,15 @@ def test_resistor_end_on_ring_net_is_not_a_second_port(run):
 @pytest.mark.parametrize("cell", example_cells())
 def test_example_port_labels_match_subckt(run, cell):
     succeeded(run, "examples")
-    outdir = run[1]
-    mag = read_layout(outdir / f"{cell}.mag")
-    ports, devices = read_passives(outdir / f"{cell}.spice", cell)
+    mag, (ports, devices) = magic.read_cell(run[1], cell, prefix="X")
     assert devices, "the netlist holds no device"
-    labelled = sorted(mag["ports"])
-    assert [index for index, name in labelled] == list(range(1, len(ports) + 1)), labelled
-    assert [name for index, name in labelled] == ports
+    magic.assert_ports_labelled(mag, ports)
 
 
 @pytest.mark.parametrize("cell", example_cells())
 def test_example_sits_in_a_ptap_ring(run, cell):
     succeeded(run, "examples")
-    mag = read_layout(run[1] / f"{cell}.mag")
+    mag = magic.read_mag(run[1] / f"{cell}.mag")
     taps = shapes(mag, ["psubdiff", "psubdiffcont"])
     assert len(taps) == 1, f"{len(taps)} pieces of tap"
     x1, y1, x2, y2 = taps[0]

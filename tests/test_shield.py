@@ -75,30 +75,17 @@ BAD_CASES = [
 def run(tmp_path_factory):
     workdir = tmp_path_factory.mktemp("shield")
     records = workdir / "records.json"
-    cases = list(GOOD_CASES)
-    cases += [(name, command.format(cell=f"lib_bad_{name}")) for name, command, words in BAD_CASES]
+    cases = list(GOOD_CASES) + magic.refusal_cases(BAD_CASES, "lib_bad_")
     cases.append(("records", f"lortile::write_requirements {{{records}}}"))
-    print(f"running {len(cases)} cases in one Magic session under {workdir}")
-    try:
-        results, outdir = magic.run_cases(cases, workdir)
-    except (magic.MagicError, OSError) as error:
-        pytest.fail(f"the Magic run did not finish: {error}", pytrace=False)
-    missing = [name for name, body in cases if name not in results]
-    if missing:
-        pytest.fail(f"no result from Magic for {missing}", pytrace=False)
+    results, outdir = magic.run_batch(cases, workdir)
     return results, outdir, records
 
 
 def drawn(run, cell):
+    """A cell of this run, or one that the examples script drew."""
     results, outdir, records = run
-    status, text = results.get(cell, results["examples"])
-    if status != "ok":
-        pytest.fail(f"{cell} was refused: {text}", pytrace=False)
-    return magic.read_mag(outdir / f"{cell}.mag"), magic.read_subckt(outdir / f"{cell}.spice", cell)
-
-
-def names_word(message, word):
-    return re.search(rf"(?<![\w.-]){re.escape(word)}(?![\w.])", message) is not None
+    magic.succeeded(results, cell if cell in results else "examples")
+    return magic.read_cell(outdir, cell)
 
 
 # Layout helpers
@@ -130,14 +117,10 @@ def lines_and_strips(mag, metal="metal2", cut="via1"):
 
 # Parameter checks
 
-@pytest.mark.parametrize("name, words", [pytest.param(name, words, id=name) for name, command, words in BAD_CASES])
+@pytest.mark.parametrize("name, words", magic.refusal_params(BAD_CASES))
 def test_bad_parameter_is_refused(run, name, words):
     results, outdir, records = run
-    status, text = results[name]
-    assert status == "error", f"{name} was accepted"
-    for word in words:
-        assert names_word(text, word), f"message does not name {word}: {text}"
-    assert not list(outdir.glob(f"lib_bad_{name}.*")), "a refused cell left files behind"
+    magic.assert_refused(results, outdir, name, words, "lib_bad_")
 
 
 # Layout

@@ -12,14 +12,7 @@ proc lortile::common_centroid {cell args} {
         error "lortile: common_centroid -rows must be a whole number of at least 2, not '$count'"
     }
     set bulk [dict get $o -bulk]
-    set units {}
-    foreach unit [pattern_units common_centroid [dict get $o -pattern] [dict get $o -units] $bulk] {
-        if {[dict get $unit kind] eq "fet"} {
-            set unit [dict create kind fet outer [dict get $unit source] gate [dict get $unit gate] \
-                mid [dict get $unit drain] bulk $bulk]
-        }
-        lappend units $unit
-    }
+    set units [fet_units common_centroid [dict get $o -pattern] [dict get $o -units] $bulk]
 
     # Mirror every second row
     set specs {}

@@ -313,6 +313,19 @@ proc lortile::pattern_units {proc pattern unit_nets bulk {fields {source gate dr
     return $units
 }
 
+# Turn a pattern into row units, each drain in the middle of its finger pair
+proc lortile::fet_units {proc pattern unit_nets bulk} {
+    set units {}
+    foreach unit [pattern_units $proc $pattern $unit_nets $bulk] {
+        if {[dict get $unit kind] eq "fet"} {
+            set unit [dict create kind fet outer [dict get $unit source] gate [dict get $unit gate] \
+                mid [dict get $unit drain] bulk $bulk]
+        }
+        lappend units $unit
+    }
+    return $units
+}
+
 # Device lines of a row for the netlist; mid is the drain, or the source where mid_role says so
 proc lortile::row_devices {dev wn ln units {mid_role drain}} {
     set devices {}
@@ -468,13 +481,6 @@ proc lortile::interdigitated {cell args} {
     set dev [device [dict get $o -device]]
     lassign [finger_size interdigitated $dev [dict get $o -w] [dict get $o -l]] wn ln
     set bulk [dict get $o -bulk]
-    set units {}
-    foreach unit [pattern_units interdigitated [dict get $o -pattern] [dict get $o -units] $bulk] {
-        if {[dict get $unit kind] eq "fet"} {
-            set unit [dict create kind fet outer [dict get $unit source] gate [dict get $unit gate] \
-                mid [dict get $unit drain] bulk $bulk]
-        }
-        lappend units $unit
-    }
+    set units [fet_units interdigitated [dict get $o -pattern] [dict get $o -units] $bulk]
     return [one_row interdigitated $cell $dev $wn $ln $units $bulk [dict get $o -ring] [dict get $o -ports]]
 }
