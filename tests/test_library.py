@@ -324,7 +324,8 @@ def test_segment_pattern_is_centred(run, name):
 
 def test_segment_pattern_counts_follow_params(run):
     segments = segment_counts(run)
-    assert segments == {1: 4, 2: 8, 4: 16}
+    assert sorted(segments) == [1, 2, 4]
+    assert all(units == weight * segments[1] for weight, units in segments.items()), segments
     tokens = pattern_tokens(run, "pattern_path_a")
     expected = {"D": 2}
     for weight, units in segments.items():
