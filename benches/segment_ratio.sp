@@ -1,7 +1,7 @@
 Segment current ratios of segment_array
 
 * Bias as in design/params.tcl (bias vb, vcasc)
-.param vb=0.8 vcasc=2.2
+.param vb=0.818 vcasc=1.921
 .param en1=0 en2=0 en4=0
 
 XDUT gp gn cg1 cg2 cg4 outp outn 0 segment_array

@@ -4,7 +4,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set fingers_per_unit 2
 set kit_prefix sky130_fd_pr__
-set known_devices {nfet_01v8 nfet_01v8_lvt nfet_g5v0d10v5}
+set known_devices {nfet_01v8 nfet_01v8_lvt nfet_g5v0d10v5 pfet_g5v0d10v5}
+set block_ports {VDD VDDA VDDB VSS IREF INP_A INN_A INP_B INN_B OUTP_A OUTN_A OUTP_B OUTN_B EN_A0 EN_A1 EN_A2 EN_B0 EN_B1 EN_B2}
+set mim_sides {2.0 30.0}
 
 proc fail {message} {
     puts stderr "schematic: $message"
@@ -12,7 +14,7 @@ proc fail {message} {
 }
 
 proc usage {} {
-    fail "usage: tclsh design/schematic.tcl ?-path path_a|path_b? ?-params FILE? ?OUTPUT?"
+    fail "usage: tclsh design/schematic.tcl ?-path path_a|path_b? ?-params FILE? ?-block FILE? ?OUTPUT?"
 }
 
 proc read_params {file} {
@@ -59,14 +61,38 @@ proc size {dictionary where key} {
 }
 
 proc device {params path role} {
-    global known_devices
     set where $path/$role
-    set part [entry [entry $params "" $path] $path $role]
+    return [device_in [entry [entry $params "" $path] $path $role] $where]
+}
+
+proc device_in {part where} {
+    global known_devices
     set name [entry $part $where device]
     if {$name ni $known_devices} {
         fail "params $where/device is '$name', not one of $known_devices"
     }
     return [dict create device $name w [size $part $where w] l [size $part $where l]]
+}
+
+proc count {dictionary where key} {
+    set value [entry $dictionary $where $key]
+    if {![string is integer -strict $value] || $value <= 0} {
+        fail "params $where/$key is '$value', not a positive whole number"
+    }
+    return $value
+}
+
+proc capacitor {dictionary where key} {
+    global mim_sides
+    set part [entry $dictionary $where $key]
+    lassign $mim_sides low high
+    foreach side {w l} {
+        set value [size $part $where/$key $side]
+        if {$value < $low || $value > $high} {
+            fail "params $where/$key/$side is $value um, outside the MIM range of $low to $high um"
+        }
+    }
+    return [dict create w [entry $part $where/$key w] l [entry $part $where/$key l] count [count $part $where/$key count]]
 }
 
 proc units {params path weight} {
@@ -104,23 +130,199 @@ proc segment_array {params path} {
     return [join $lines \n]
 }
 
+# Block netlist
+
+# One line for each finger, so that every finger draws its own mismatch
+proc finger_lines {name count drain gate source bulk part} {
+    global kit_prefix
+    set w [format %g [dict get $part w]]
+    set l [format %g [dict get $part l]]
+    set lines {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend lines "${name}_$index $drain $gate $source $bulk $kit_prefix[dict get $part device] w=$w l=$l"
+    }
+    return $lines
+}
+
+proc capacitor_lines {name cap top bottom} {
+    global kit_prefix
+    set lines {}
+    for {set index 1} {$index <= [dict get $cap count]} {incr index} {
+        lappend lines "${name}_$index $top $bottom ${kit_prefix}cap_mim_m3_1 w=[format %g [dict get $cap w]] l=[format %g [dict get $cap l]]"
+    }
+    return $lines
+}
+
+proc resistor_line {name part end_a end_b where} {
+    global kit_prefix
+    set model [entry $part $where device]
+    if {$model ni {res_high_po_0p35 res_high_po_0p69 res_high_po_1p41 res_xhigh_po_0p35}} {
+        fail "params $where/device is '$model', not a poly resistor of the kit"
+    }
+    return "$name $end_a $end_b VSS $kit_prefix$model l=[format %g [size $part $where l]]"
+}
+
+# One driver path: coupling capacitors, bias resistors, both sides' segments and the CG decaps
+proc path_circuit {params path} {
+    global fingers_per_unit
+    set input [device $params $path input]
+    set cascode [device $params $path cascode]
+    set entry_text [entry $params "" $path]
+    set coupling [capacitor $entry_text $path coupling]
+    set resistor [entry $entry_text $path bias_resistor]
+    set decaps [entry $entry_text $path cg_decap]
+
+    set lines [list "* Driver path from the $path entry" ".subckt $path INP INN OUTP OUTN VB CG1 CG2 CG4 VSS"]
+    foreach side {P N} {
+        lappend lines {*}[capacitor_lines XCC$side $coupling G$side IN$side]
+        lappend lines [resistor_line XRB$side $resistor VB G$side $path/bias_resistor]
+        foreach weight {1 2 4} {
+            set fingers [expr {$fingers_per_unit * [units $params $path $weight]}]
+            lappend lines {*}[finger_lines XI$side$weight $fingers X$side$weight G$side VSS VSS $input]
+            lappend lines {*}[finger_lines XC$side$weight $fingers OUT$side CG$weight X$side$weight VSS $cascode]
+        }
+    }
+    foreach weight {1 2 4} {
+        lappend lines {*}[capacitor_lines XDC$weight [capacitor $decaps $path/cg_decap $weight] CG$weight VSS]
+    }
+    lappend lines ".ends $path"
+    return [join $lines \n]
+}
+
+# Bias: IREF mirror, VB replica loop, VCASC stack and the VCG follower
+proc bias_circuit {params} {
+    set bias [entry $params "" bias]
+    set replica [entry $bias bias replica]
+    set replica_input [device_in [entry $replica bias/replica input] bias/replica/input]
+    set replica_cascode [device_in [entry $replica bias/replica cascode] bias/replica/cascode]
+    set replica_fingers [count $replica bias/replica fingers]
+    set sink [entry $bias bias sink]
+    set sink_input [device_in [entry $sink bias/sink input] bias/sink/input]
+    set sink_cascode [device_in [entry $sink bias/sink cascode] bias/sink/cascode]
+    set source [entry $bias bias source]
+    set source_device [device_in $source bias/source]
+    set vb_follower [entry $bias bias vb_follower]
+    set followers [entry $bias bias followers]
+    set follower_device [device_in $followers bias/followers]
+    set stack [entry $bias bias stack]
+
+    set lines [list "* Bias of both paths" ".subckt bias VDD VSS IREF VB VCASC VCG"]
+
+    # Sink IREF into a cascoded reference and copy it out
+    lappend lines {*}[finger_lines XNR [count $sink bias/sink reference] XR XR VSS VSS $sink_input]
+    lappend lines {*}[finger_lines XNRC [count $sink bias/sink reference] IREF IREF XR VSS $sink_cascode]
+    lappend lines {*}[finger_lines XNF [count $sink bias/sink feed] XF XR VSS VSS $sink_input]
+    lappend lines {*}[finger_lines XNFC [count $sink bias/sink feed] PR IREF XF VSS $sink_cascode]
+    lappend lines {*}[finger_lines XNV [count $sink bias/sink vcg] XV XR VSS VSS $sink_input]
+    lappend lines {*}[finger_lines XNVC [count $sink bias/sink vcg] VCG IREF XV VSS $sink_cascode]
+    lappend lines {*}[finger_lines XNB [count $sink bias/sink vb] VB XR VSS VSS $sink_input]
+
+    # Source the replica and the stack from VDD
+    lappend lines {*}[finger_lines XPR [count $source bias/source reference] PR PR VDD VDD $source_device]
+    lappend lines {*}[finger_lines XPP [count $source bias/source replica] DREP PR VDD VDD $source_device]
+    lappend lines {*}[finger_lines XPS [count $source bias/source stack] VFG PR VDD VDD $source_device]
+
+    # Replica under its cascode, with the follower from its drain closing the loop on VB through a level shift
+    lappend lines {*}[finger_lines XRI $replica_fingers XREP VB VSS VSS $replica_input]
+    lappend lines {*}[finger_lines XRC $replica_fingers DREP VCASC XREP VSS $replica_cascode]
+    set shift [entry $bias bias level_shift]
+    lappend lines {*}[finger_lines XFB [count $vb_follower bias/vb_follower fingers] VDD DREP VSF VSS \
+        [device_in $vb_follower bias/vb_follower]]
+    lappend lines [resistor_line XRL [entry $shift bias/level_shift resistor] VSF VB bias/level_shift/resistor]
+    lappend lines {*}[capacitor_lines XCL [capacitor $shift bias/level_shift bypass] VSF VB]
+    lappend lines {*}[capacitor_lines XCC [capacitor $bias bias compensation] DREP VSS]
+    lappend lines {*}[capacitor_lines XCB [capacitor $bias bias vb_decap] VB VSS]
+
+    # Stack from ground: replica diode, resistor, thick diode to VCASC, matched follower
+    lappend lines {*}[finger_lines XSD [count $stack bias/stack diode_fingers] S1 S1 VSS VSS $replica_input]
+    lappend lines [resistor_line XSR [entry $stack bias/stack resistor] S2 S1 bias/stack/resistor]
+    lappend lines {*}[finger_lines XSC [count $stack bias/stack cascode_fingers] VCASC VCASC S2 VSS $replica_cascode]
+    lappend lines {*}[finger_lines XSF [count $followers bias/followers matched] VFG VFG VCASC VCASC $follower_device]
+    lappend lines {*}[capacitor_lines XCA [capacitor $bias bias vcasc_decap] VCASC VSS]
+    lappend lines {*}[capacitor_lines XCF [capacitor $bias bias vfg_decap] VFG VSS]
+
+    # VCG follower from VDD and its reservoir
+    lappend lines {*}[finger_lines XVF [count $followers bias/followers vcg] VDD VFG VCG VCG $follower_device]
+    lappend lines {*}[capacitor_lines XCR [capacitor $bias bias reservoir] VCG VSS]
+    lappend lines ".ends bias"
+    return [join $lines \n]
+}
+
+# Enable driver of one segment weight: inverter from VDD, then inverter from VCG onto the CG line
+proc enable_circuit {params weight} {
+    set where enable/$weight
+    set sizes [entry [entry $params "" enable] enable $weight]
+    set l [size $sizes $where l]
+    set nmos [dict create device nfet_g5v0d10v5 w [size $sizes $where wn] l $l]
+    set pmos [dict create device pfet_g5v0d10v5 w [size $sizes $where wp] l $l]
+    set first [entry $sizes $where first]
+    set output [entry $sizes $where output]
+    foreach pair [list $first $output] name {first output} {
+        if {[llength $pair] != 2} {
+            fail "params $where/$name must hold the NMOS and PMOS finger counts, not '$pair'"
+        }
+        foreach value $pair {
+            if {![string is integer -strict $value] || $value <= 0} {
+                fail "params $where/$name holds '$value', not a positive whole number"
+            }
+        }
+    }
+    set lines [list "* Enable driver of segment $weight" ".subckt enable$weight EN CG VDD VCG VSS"]
+    lappend lines {*}[finger_lines XN1 [lindex $first 0] ENB EN VSS VSS $nmos]
+    lappend lines {*}[finger_lines XP1 [lindex $first 1] ENB EN VDD VDD $pmos]
+    lappend lines {*}[finger_lines XN2 [lindex $output 0] CG ENB VSS VSS $nmos]
+    lappend lines {*}[finger_lines XP2 [lindex $output 1] CG ENB VCG VCG $pmos]
+    lappend lines ".ends enable$weight"
+    return [join $lines \n]
+}
+
+# The block: two paths, the bias and six enable drivers
+# VDDA and VDDB feed the drains through the load outside the block, so no device inside touches them.
+proc block_circuit {params} {
+    global block_ports
+    set parts [list [path_circuit $params path_a] [path_circuit $params path_b] [bias_circuit $params]]
+    foreach weight {1 2 4} {
+        lappend parts [enable_circuit $params $weight]
+    }
+    set lines [list "* Driver pair" ".subckt driver_pair [join $block_ports]"]
+    lappend lines "XPATH_A INP_A INN_A OUTP_A OUTN_A VB CG_A1 CG_A2 CG_A4 VSS path_a"
+    lappend lines "XPATH_B INP_B INN_B OUTP_B OUTN_B VB CG_B1 CG_B2 CG_B4 VSS path_b"
+    lappend lines "XBIAS VDD VSS IREF VB VCASC VCG bias"
+    foreach path {A B} {
+        foreach bit {0 1 2} weight {1 2 4} {
+            lappend lines "XEN_$path$bit EN_$path$bit CG_$path$weight VDD VCG VSS enable$weight"
+        }
+    }
+    lappend lines ".ends driver_pair"
+    lappend parts [join $lines \n]
+    return [join $parts \n\n]
+}
+
+proc write_text {output text} {
+    file mkdir [file dirname $output]
+    set channel [open $output w]
+    puts $channel $text
+    close $channel
+}
+
 # Parse the command line
 set path path_a
 set params_file [file join $root design params.tcl]
 set output [file join $root build schematic segment_array.spice]
+set block_output {}
 set positional {}
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set word [lindex $argv $index]
     switch -- $word {
-        -path - -params {
+        -path - -params - -block {
             if {$index + 1 >= [llength $argv]} {
                 usage
             }
             set value [lindex $argv [incr index]]
-            if {$word eq "-path"} {
-                set path $value
-            } else {
-                set params_file $value
+            switch -- $word {
+                -path { set path $value }
+                -params { set params_file $value }
+                -block { set block_output $value }
             }
         }
         default {
@@ -136,19 +338,26 @@ if {[llength $positional] > 1} {
 }
 if {[llength $positional] == 1} {
     set output [lindex $positional 0]
+} elseif {$block_output eq ""} {
+    set block_output [file join $root build schematic driver_pair.spice]
 }
 if {$path ni {path_a path_b}} {
     fail "-path must be path_a or path_b, not '$path'"
 }
 
-# Build the netlist before anything is written
+# Build the netlists before anything is written
 set params [read_params $params_file]
 set text [segment_array $params $path]
+if {$block_output ne ""} {
+    set block [block_circuit $params]
+}
 
-# Write it
-file mkdir [file dirname $output]
-set channel [open $output w]
-puts $channel $text
-close $channel
+# Write them
+write_text $output $text
 set devices [llength [regexp -all -inline -line {^X\S+} $text]]
 puts "schematic: wrote $output (segment_array of $path, $devices device lines, from $params_file)"
+if {$block_output ne ""} {
+    write_text $block_output $block
+    set devices [llength [regexp -all -inline -line {^X\S+} $block]]
+    puts "schematic: wrote $block_output (driver_pair with path_a, path_b, bias and three enable drivers, $devices lines)"
+}

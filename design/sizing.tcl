@@ -1,0 +1,1114 @@
+#!/usr/bin/env tclsh
+# Driver pair sizing
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# Limits of the specification and targets of the electrical budget
+set limit(gain_db) 10.0
+set limit(gain_load) 200.0
+set limit(op1db_dbm) 8.0
+set limit(compression_load) 100.0
+set limit(path_ma) 25.0
+set budget(dc_at_1db_ma) 21.0
+set budget(quiescent_ma) {6.0 10.0}
+set budget(gm_ms) 50.0
+set budget(gain_margin_db) 3.0
+set budget(op1db_margin_db) 2.0
+set budget(thin_v) 1.95
+set budget(thick_vgs_v) 5.5
+
+# Corners, carrier and load
+set corners {tt {vdd 3.3 temp 27} ss {vdd 3.0 temp 85} ff {vdd 3.6 temp -40}}
+set frequency 2.4e9
+set omega [expr {2 * acos(-1) * $frequency}]
+set quality 8.0
+
+# Fixed choices of the block
+set iref_ua 100.0
+set fingers_per_unit 2
+set weights {1 2 4}
+set group_units 4
+set array_multiples {1 2 3}
+set replica_fingers 2
+
+# A cascode finger more than twice as wide as its input finger loads the
+# intermediate node enough to cost about 0.5 dB more compression at 2.4 GHz
+# in a transient, which the quasi-static estimate below cannot see.
+set cascode_ratio_max 2.0
+
+set coupling_loss_db 1.0
+set bias_resistor_ratio 50.0
+set cg_decap_ratio 2.0
+set reservoir_ratio 20.0
+set droop_v 0.1
+set enable_rc_ns 1.0
+
+# The output PMOS starts each rise in saturation, so a line settles about 1.5
+# times slower than the triode resistance suggests (ss transient); size for less.
+set enable_rc_design 0.45
+set enable_fanout 4.0
+set stack_current_ua 50.0
+set follower_density 0.3
+set follower_finger {w 5 l 1}
+set vcg_follower_ua 100.0
+set vb_follower {w 4 l 0.5 fingers 4 ua 100.0}
+set source_vdsat_v 0.18
+set headroom_margin_v 0.05
+set vx_ceiling 1.1
+set loop_pole_ratio 2.5
+set sink {input {device nfet_01v8 w 2 l 1} cascode {device nfet_g5v0d10v5 w 2 l 0.5} ref_fingers 4}
+set source_finger {device pfet_g5v0d10v5 w 4 l 1}
+set enable_finger {wn 5 wp 5 l 0.5}
+
+# Kit passives at tt: MIM capacitance per area with its edge growth, and the
+# high-resistance poly of 0.35 um width per length with its two contact heads
+set mim(density_ff) 2.0
+set mim(growth_um) 0.15
+set mim(side) {2.0 30.0}
+set poly(ohm_per_um) 995.0
+set poly(head_ohm) 960.0
+set poly(min_l) 0.5
+
+set table_columns {corner device w_um l_um vds_v vsb_v vgs_v id_ua gm_us gds_us cgs_ff cgd_ff cdd_ff css_ff}
+set table_devices {input cascode follower pullup pulldown mirror_p mirror_n}
+
+proc fail {message} {
+    puts stderr "sizing: $message"
+    exit 1
+}
+
+proc say {message} {
+    puts "sizing: $message"
+    flush stdout
+}
+
+proc usage {} {
+    fail "usage: tclsh design/sizing.tcl ?-table FILE? ?-load OHMS? ?-out DIR? ?-measure?"
+}
+
+proc db {ratio} {
+    return [expr {20.0 * log10($ratio)}]
+}
+
+# Measure the fingers at every corner
+proc measure_table {deck table} {
+    global corners table_columns
+    if {![file readable $deck]} {
+        fail "cannot read the unit-finger deck $deck"
+    }
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set models [file join $pdk sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $models]} {
+        fail "no kit models at $models (set PDK_ROOT)"
+    }
+
+    # Run the three corners side by side, each in a folder of its own
+    set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set work [file join $temporary unit_finger_[pid]]
+    file mkdir $work
+    set runs {}
+    dict for {corner setting} $corners {
+        set lines {}
+        set found 0
+        foreach line [split $text \n] {
+            if {[regexp {^\.lib } $line]} {
+                set line ".lib $models $corner"
+                incr found
+            } elseif {[regexp {^\.temp } $line]} {
+                set line ".temp [dict get $setting temp]"
+                incr found
+            } elseif {[regexp {^\.param vdd=} $line]} {
+                set line ".param vdd=[dict get $setting vdd]"
+                incr found
+            }
+            lappend lines $line
+        }
+        if {$found != 3} {
+            fail "$deck must hold one .lib, one .temp and one .param vdd= line"
+        }
+        set folder [file join $work $corner]
+        file mkdir $folder
+        set channel [open [file join $folder deck.sp] w]
+        puts -nonewline $channel [join $lines \n]
+        close $channel
+        set channel [open [file join $folder .spiceinit] w]
+        puts $channel "set num_threads=1"
+        close $channel
+        set ::env(SPICE_USERINIT_DIR) $folder
+        say "measuring the unit fingers at $corner"
+        # Start ngspice inside its folder, where it also leaves its model-check file
+        set here [pwd]
+        cd $folder
+        set pipe [open |[list ngspice -b deck.sp > run.log 2> run.err] w]
+        cd $here
+        lappend runs $corner $folder $pipe
+    }
+    foreach {corner folder pipe} $runs {
+        if {[catch {close $pipe} message]} {
+            fail "ngspice failed on $deck at $corner: $message (see [file join $folder run.err])"
+        }
+    }
+
+    # Keep the printed rows, tagged with their corner
+    set rows {}
+    foreach {corner folder pipe} $runs {
+        set channel [open [file join $folder run.log]]
+        set count 0
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^row (.*)$} $line -> fields]} {
+                lappend rows [join [concat $corner $fields] \t]
+                incr count
+            }
+        }
+        close $channel
+        if {$count == 0} {
+            fail "ngspice printed no rows at $corner (see [file join $folder run.log])"
+        }
+        say "$corner gave $count rows"
+    }
+    file delete -force $work
+    set channel [open $table w]
+    puts $channel "# Generated by design/sizing.tcl -measure from design/unit_finger.sp with ngspice; rerun it instead of editing"
+    puts $channel [join $table_columns \t]
+    puts $channel [join $rows \n]
+    close $channel
+    say "wrote $table"
+}
+
+# Read and check the table, keeping each finger's curve against its gate voltage
+proc read_table {table} {
+    global table_columns table_devices corners curve xvalues
+    if {![file exists $table]} {
+        fail "no unit-finger table at $table (make it with tclsh design/sizing.tcl -measure)"
+    }
+    set channel [open $table]
+    set lines [split [read $channel] \n]
+    close $channel
+    set name [file tail $table]
+    set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    set header_seen 0
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq "" || [string match "#*" $line]} {
+            continue
+        }
+        set fields [split $line \t]
+        if {!$header_seen} {
+            if {$fields ne $table_columns} {
+                fail "$name:$number: header is '[string trim $line]', expected the columns $table_columns"
+            }
+            set header_seen 1
+            continue
+        }
+        if {[llength $fields] != [llength $table_columns]} {
+            fail "$name:$number: garbled line, [llength $fields] fields instead of [llength $table_columns]"
+        }
+        lassign $fields corner device w l vds vsb vgs id gm gds cgs cgd cdd css
+        if {![dict exists $corners $corner]} {
+            fail "$name:$number: garbled line, unknown corner '$corner'"
+        }
+        if {$device ni $table_devices} {
+            fail "$name:$number: garbled line, unknown device '$device'"
+        }
+        foreach column [lrange $table_columns 2 end] value [lrange $fields 2 end] {
+            if {![regexp $number_pattern $value]} {
+                fail "$name:$number: garbled line, $column is '$value', not a number"
+            }
+        }
+
+        # Keep PMOS curves by the magnitude of their drive
+        if {$device in {pullup mirror_p}} {
+            set vgs [expr {-$vgs}]
+        }
+        set id [expr {abs($id)}]
+        set ::lengths($device) $l
+        set x [switch -- $device input {set vds} cascode {set vsb} default {expr 0}]
+        set key $corner|$device|[expr {double($w)}]
+        lappend curve($key|[expr {double($x)}]) [list $vgs $id $gm $gds $cgs $cgd $cdd $css]
+        if {![info exists xvalues($key)] || [expr {double($x)}] ni $xvalues($key)} {
+            lappend xvalues($key) [expr {double($x)}]
+        }
+    }
+    if {!$header_seen} {
+        fail "$name holds no header line"
+    }
+
+    # Check that every corner holds every device with a usable curve
+    foreach key [array names curve] {
+        set curve($key) [lsort -real -index 0 $curve($key)]
+        if {[llength $curve($key)] < 4} {
+            fail "$name: the curve $key holds [llength $curve($key)] points, too few to interpolate"
+        }
+    }
+    foreach key [array names xvalues] {
+        set xvalues($key) [lsort -real $xvalues($key)]
+    }
+    dict for {corner setting} $corners {
+        foreach device $table_devices {
+            if {[llength [array names xvalues $corner|$device|*]] == 0} {
+                fail "$name has no $device rows at $corner"
+            }
+        }
+    }
+}
+
+# Widths held by the table for one device
+proc widths {device} {
+    set found {}
+    foreach key [array names ::xvalues tt|$device|*] {
+        lappend found [lindex [split $key |] 2]
+    }
+    return [lsort -real $found]
+}
+
+set column_index {vgs 0 id 1 gm 2 gds 3 cgs 4 cgd 5 cdd 6 css 7}
+
+# Linear interpolation in gate voltage, extended past the ends by the end slope
+proc along {rows vgs column} {
+    set count [llength $rows]
+    if {$vgs <= [lindex $rows 0 0]} {
+        set low 0
+        set high 1
+    } elseif {$vgs >= [lindex $rows end 0]} {
+        set low [expr {$count - 2}]
+        set high [expr {$count - 1}]
+    } else {
+        set low 0
+        set high [expr {$count - 1}]
+        while {$high - $low > 1} {
+            set middle [expr {($low + $high) / 2}]
+            if {[lindex $rows $middle 0] <= $vgs} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+    }
+    set x0 [lindex $rows $low 0]
+    set x1 [lindex $rows $high 0]
+    set y0 [lindex $rows $low $column]
+    set y1 [lindex $rows $high $column]
+    return [expr {$y0 + ($y1 - $y0) * ($vgs - $x0) / ($x1 - $x0)}]
+}
+
+# One quantity of one finger, interpolated in gate voltage and in drain or source voltage
+proc finger {corner device w x vgs quantity} {
+    set column [dict get $::column_index $quantity]
+    set key $corner|$device|[expr {double($w)}]
+    if {![info exists ::xvalues($key)]} {
+        fail "the table has no $device of width $w um at $corner"
+    }
+    set xs $::xvalues($key)
+    if {[llength $xs] == 1} {
+        return [along $::curve($key|[lindex $xs 0]) $vgs $column]
+    }
+    set index 0
+    while {$index < [llength $xs] - 2 && $x > [lindex $xs [expr {$index + 1}]]} {
+        incr index
+    }
+    set xa [lindex $xs $index]
+    set xb [lindex $xs [expr {$index + 1}]]
+    set ya [along $::curve($key|$xa) $vgs $column]
+    set yb [along $::curve($key|$xb) $vgs $column]
+    return [expr {$ya + ($yb - $ya) * ($x - $xa) / ($xb - $xa)}]
+}
+
+# Current of an input finger, taken toward zero below the lowest drain voltage of the table
+proc input_current {corner w vds vgs} {
+    set lowest [lindex $::xvalues($corner|input|[expr {double($w)}]) 0]
+    if {$vds >= $lowest} {
+        return [finger $corner input $w $vds $vgs id]
+    }
+    return [expr {[finger $corner input $w $lowest $vgs id] * max($vds, 0.0) / $lowest}]
+}
+
+# Gate voltage at which a quantity, rising with it, reaches a target
+proc gate_for {corner device w x quantity target} {
+    set key $corner|$device|[expr {double($w)}]
+    set rows $::curve($key|[lindex $::xvalues($key) 0])
+    set low [lindex $rows 0 0]
+    set high [lindex $rows end 0]
+    if {[finger $corner $device $w $x $high $quantity] < $target} {
+        fail "$device of width $w um at $corner cannot reach $quantity $target within the table"
+    }
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[finger $corner $device $w $x $middle $quantity] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Transfer of one input finger under its cascode: current and intermediate node against gate voltage
+proc transfer {corner win wc vcg vgs {guess {}}} {
+    # Find VX where the cascode's Vgs for the input current closes up to VCG, by the Illinois rule,
+    # first within a narrow bracket below the previous gate step's VX
+    set low 0.0
+    set high $vcg
+    if {$guess ne ""} {
+        set low [expr {max(0.0, $guess - 0.1)}]
+        set high [expr {min($vcg, $guess + 0.01)}]
+    }
+    set f_low [transfer_error $corner $win $wc $vcg $vgs $low]
+    set f_high [transfer_error $corner $win $wc $vcg $vgs $high]
+    if {$f_low > 0 || $f_high < 0} {
+        set low 0.0
+        set high $vcg
+        set f_low [transfer_error $corner $win $wc $vcg $vgs $low]
+        set f_high [transfer_error $corner $win $wc $vcg $vgs $high]
+    }
+    set side 0
+    for {set step 0} {$step < 40} {incr step} {
+        set vx [expr {($low * $f_high - $high * $f_low) / ($f_high - $f_low)}]
+        set f [transfer_error $corner $win $wc $vcg $vgs $vx]
+        if {abs($f) < 1e-5 || $high - $low < 1e-5} {
+            break
+        }
+        if {$f > 0} {
+            set high $vx
+            set f_high $f
+            if {$side == 1} {
+                set f_low [expr {$f_low / 2.0}]
+            }
+            set side 1
+        } else {
+            set low $vx
+            set f_low $f
+            if {$side == -1} {
+                set f_high [expr {$f_high / 2.0}]
+            }
+            set side -1
+        }
+    }
+    return [list [input_current $corner $win $vx $vgs] $vx]
+}
+
+proc transfer_error {corner win wc vcg vgs vx} {
+    set current [input_current $corner $win $vx $vgs]
+    set cascode_gate [expr {$current > 0 ? [gate_for_fast $corner $wc $vx $current] : 0.0}]
+    return [expr {$vx + $cascode_gate - $vcg}]
+}
+
+# Cascode gate voltage for a current, from the inverted curves
+proc gate_for_fast {corner wc vsb current} {
+    set key $corner|cascode|[expr {double($wc)}]
+    if {![info exists ::cascode_inverse($key|[lindex $::xvalues($key) 0])]} {
+        foreach x $::xvalues($key) {
+            set rows {}
+            set last -1.0
+            foreach row $::curve($key|$x) {
+                set id [lindex $row 1]
+                if {$id > $last} {
+                    lappend rows [list $id [lindex $row 0]]
+                    set last $id
+                }
+            }
+            set ::cascode_inverse($key|$x) $rows
+        }
+    }
+    set xs $::xvalues($key)
+    set index 0
+    while {$index < [llength $xs] - 2 && $vsb > [lindex $xs [expr {$index + 1}]]} {
+        incr index
+    }
+    set xa [lindex $xs $index]
+    set xb [lindex $xs [expr {$index + 1}]]
+    set ya [along $::cascode_inverse($key|$xa) $current 1]
+    set yb [along $::cascode_inverse($key|$xb) $current 1]
+    return [expr {$ya + ($yb - $ya) * ($vsb - $xa) / ($xb - $xa)}]
+}
+
+# Tabulate the transfer of one candidate
+proc transfer_curve {corner win wc vcg} {
+    set points {}
+    set vx {}
+    for {set step 0} {$step <= 160} {incr step} {
+        set vgs [expr {0.01 * $step}]
+        lassign [transfer $corner $win $wc $vcg $vgs $vx] current vx
+        lappend points [list $vgs $current $vx]
+    }
+    return $points
+}
+
+# Fundamental and mean current of one finger driven about the bias point, from its transfer on its 10 mV grid
+proc harmonics {points vb amplitude} {
+    set samples 48
+    set first 0.0
+    set mean 0.0
+    set last [expr {[llength $points] - 2}]
+    for {set k 0} {$k < $samples} {incr k} {
+        set phase [expr {2 * acos(-1) * $k / $samples}]
+        set vgs [expr {$vb + $amplitude * cos($phase)}]
+        set index [expr {min($last, max(0, int($vgs / 0.01)))}]
+        lassign [lindex $points $index] x0 y0
+        lassign [lindex $points [expr {$index + 1}]] x1 y1
+        set current [expr {max($y0 + ($y1 - $y0) * ($vgs - $x0) / ($x1 - $x0), 0.0)}]
+        set first [expr {$first + $current * cos($phase)}]
+        set mean [expr {$mean + $current}]
+    }
+    return [list [expr {2.0 * $first / $samples}] [expr {$mean / $samples}]]
+}
+
+# Capacitor of whole MIM units for a value, in pF
+proc mim_units {pf {largest 30.0}} {
+    global mim
+    lassign $mim(side) smallest biggest
+    set largest [expr {min($largest, $biggest)}]
+    set unit_pf [expr {$mim(density_ff) * pow($largest + $mim(growth_um), 2) / 1000.0}]
+    set count [expr {max(1, int(ceil($pf / $unit_pf)))}]
+    set side [expr {sqrt($pf / $count * 1000.0 / $mim(density_ff)) - $mim(growth_um)}]
+    set side [expr {min($largest, max($smallest, ceil($side)))}]
+    return [list w [format %g $side] l [format %g $side] count $count]
+}
+
+proc mim_pf {cap} {
+    global mim
+    set side_w [expr {[dict get $cap w] + $mim(growth_um)}]
+    set side_l [expr {[dict get $cap l] + $mim(growth_um)}]
+    return [expr {[dict get $cap count] * $mim(density_ff) * $side_w * $side_l / 1000.0}]
+}
+
+# Thin diode of the VCASC stack, its drain on its gate, at a corner
+proc stack_diode {corner win count} {
+    global stack_current_ua stack_diode_cache
+    set key $corner|$win|$count
+    if {![info exists stack_diode_cache($key)]} {
+        set diode 0.7
+        for {set pass 0} {$pass < 6} {incr pass} {
+            set diode [gate_for $corner input $win $diode id [expr {$stack_current_ua / $count}]]
+        }
+        set stack_diode_cache($key) $diode
+    }
+    return $stack_diode_cache($key)
+}
+
+# Node under the stack's thick diode when its gate and drain sit at VCASC
+proc stack_node {corner wc vcasc} {
+    global stack_current_ua
+    set node [expr {$vcasc - 1.2}]
+    for {set pass 0} {$pass < 5} {incr pass} {
+        set node [expr {$vcasc - [gate_for_fast $corner $wc $node $stack_current_ua]}]
+    }
+    return $node
+}
+
+# Stack that sets VX at tt: the fewest thin diode fingers that leave the resistor its shortest length
+proc stack_design {win wc vx finger_ua} {
+    global stack_current_ua poly
+    set vcasc [expr {$vx + [gate_for_fast tt $wc $vx $finger_ua]}]
+    set node [stack_node tt $wc $vcasc]
+    set resistor_min [expr {$poly(head_ohm) + $poly(ohm_per_um) * $poly(min_l)}]
+    foreach count {1 2 4 8 16 32} {
+        set diode [stack_diode tt $win $count]
+        set resistor [expr {($node - $diode) / ($stack_current_ua * 1e-6)}]
+        if {$resistor >= $resistor_min} {
+            return [dict create fingers $count diode $diode resistor $resistor vcasc $vcasc node $node]
+        }
+    }
+    return {}
+}
+
+# VX and VCASC that a stack gives at a corner, VCG following VCASC
+proc stack_vx {corner win wc finger_ua stack} {
+    global stack_current_ua
+    set node [expr {[stack_diode $corner $win [dict get $stack fingers]] + $stack_current_ua * 1e-6 * [dict get $stack resistor]}]
+    set vcasc [expr {$node + [gate_for_fast $corner $wc $node $stack_current_ua]}]
+    set vx [expr {$vcasc - 1.2}]
+    for {set pass 0} {$pass < 6} {incr pass} {
+        set vx [expr {$vcasc - [gate_for_fast $corner $wc $vx $finger_ua]}]
+    }
+    return [list $vx $vcasc]
+}
+
+# Intermediate node at tt that the bias stack can hold at ss
+# The VCG follower's gate sits one follower Vgs above VCG, and its current
+# source from VDD needs its own saturation voltage, so VX + Vgs(cascode) +
+# Vgs(follower) + Vdsat(source) must fit under the ss supply. The stack's
+# weakly inverted diode moves VX from corner to corner, so the ss check runs
+# on the stack itself.
+proc headroom_vx {win wc finger_ua} {
+    global vx_ceiling headroom
+    set top [expr {[dict get $headroom vdd] - [dict get $headroom source] - [dict get $headroom margin]}]
+
+    # Step down from the ceiling, 50 mV and then 10 mV at a time, to the first VX that fits
+    set vx $vx_ceiling
+    foreach step {0.05 0.01} {
+        while {$vx > 0.3} {
+            set stack [stack_design $win $wc $vx $finger_ua]
+            if {$stack ne ""} {
+                lassign [stack_vx ss $win $wc $finger_ua $stack] vx_ss vcasc_ss
+                if {$vcasc_ss + [dict get $headroom follower] <= $top} {
+                    break
+                }
+            }
+            set vx [expr {$vx - $step}]
+        }
+        if {$vx <= 0.3} {
+            return {}
+        }
+        if {$step == 0.05 && $vx < $vx_ceiling} {
+            set vx [expr {min($vx_ceiling, $vx + 0.04)}]
+        }
+    }
+    set vx [expr {round(100.0 * $vx) / 100.0}]
+    set stack [stack_design $win $wc $vx $finger_ua]
+    return [list $vx [lindex [stack_vx ss $win $wc $finger_ua $stack] 0] $stack]
+}
+
+# Gain, compression, current and thin-oxide stress of one array at one corner
+proc at_corner {corner win fingers wc finger_ua vx gain_load} {
+    global coupling_ratio limit
+    set vcg [expr {$vx + [gate_for_fast $corner $wc $vx $finger_ua]}]
+
+    # Bias point through the cascode, where a finger carries the replica's current
+    set points [transfer_curve $corner $win $wc $vcg]
+    set rising {}
+    set last -1.0
+    foreach point $points {
+        if {[lindex $point 1] > $last} {
+            lappend rising [list [lindex $point 1] [lindex $point 0]]
+            set last [lindex $point 1]
+        }
+    }
+    set vb [along $rising $finger_ua 1]
+
+    # Small-signal gain from the fundamental of a 30 mV drive, which spans a few grid steps
+    set reference 0.03
+    set small [lindex [harmonics $points $vb $reference] 0]
+    set gm_ms [expr {$fingers * $small / $reference / 1000.0}]
+    set gain_ms [expr {$gm_ms * $coupling_ratio}]
+    set gain_db [db [expr {$gain_ms / 1000.0 * $gain_load / 2.0}]]
+
+    # One dB compression point into the compression load, bracketed in 20 mV steps and then halved
+    set low {}
+    for {set k 1} {$k <= 40} {incr k} {
+        set amplitude [expr {0.02 * $k}]
+        lassign [harmonics $points $vb $amplitude] first mean
+        if {[db [expr {$first / $small * $reference / $amplitude}]] <= -1.0} {
+            break
+        }
+        set low $amplitude
+    }
+    if {$low eq "" || $k > 40} {
+        return {}
+    }
+    set high $amplitude
+    for {set step 0} {$step < 8} {incr step} {
+        set amplitude [expr {($low + $high) / 2.0}]
+        lassign [harmonics $points $vb $amplitude] first mean
+        if {[db [expr {$first / $small * $reference / $amplitude}]] <= -1.0} {
+            set high $amplitude
+        } else {
+            set low $amplitude
+        }
+    }
+    set compression [list $amplitude $first $mean]
+    lassign $compression amplitude first mean
+    set fundamental_ma [expr {$fingers * $first / 1000.0}]
+    set op1db [expr {10.0 * log10($fundamental_ma * $fundamental_ma * 1e-6 * $limit(compression_load) / 2.0 / 1e-3)}]
+
+    # Thin-oxide voltages 3 dB past the compression point
+    set peak [expr {$amplitude * sqrt(2.0)}]
+    set gate_high [expr {$vb + $peak}]
+    set gate_low [expr {$vb - $peak}]
+    set vx_low [along $points $gate_high 2]
+    set vx_high [along $points $gate_low 2]
+    set thin [expr {max($gate_high, $vx_high, abs($gate_high - $vx_low), abs($gate_low - $vx_high))}]
+
+    return [dict create vx $vx vcg $vcg vb $vb gm_ms $gm_ms gain_ms $gain_ms gain_db $gain_db op1db $op1db \
+        amplitude $amplitude fundamental_ma $fundamental_ma side_dc_ma [expr {$fingers * $mean / 1000.0}] \
+        thin $thin vx_low $vx_low vx_high $vx_high]
+}
+
+# Evaluate one array and bias point at every corner, keeping the worst figure of each
+proc evaluate {win multiple wc finger_ua gain_load} {
+    global fingers_per_unit group_units replica_fingers iref_ua stack_current_ua vb_follower vcg_follower_ua \
+        limit budget
+    set fingers [expr {$fingers_per_unit * $group_units * 7 * $multiple}]
+    set held [headroom_vx $win $wc $finger_ua]
+    if {$held eq ""} {
+        return {}
+    }
+    lassign $held vx vx_slow stack
+    set bias_ma [expr {($iref_ua + $replica_fingers * $finger_ua + $stack_current_ua \
+        + [dict get $vb_follower ua] + $vcg_follower_ua) / 1000.0}]
+    set candidate [dict create win $win multiple $multiple fingers $fingers wc $wc finger_ua $finger_ua \
+        quiescent_ma [expr {$fingers * $finger_ua / 1000.0}] bias_ma $bias_ma]
+
+    set typical [at_corner tt $win $fingers $wc $finger_ua $vx $gain_load]
+    if {$typical eq "" || [dict get $typical op1db] < $limit(op1db_dbm)} {
+        return {}
+    }
+    set slow [at_corner ss $win $fingers $wc $finger_ua $vx_slow $gain_load]
+    if {$slow eq ""} {
+        return {}
+    }
+    set fast [at_corner ff $win $fingers $wc $finger_ua [lindex [stack_vx ff $win $wc $finger_ua $stack] 0] $gain_load]
+    if {$fast eq ""} {
+        return {}
+    }
+    dict set candidate tt $typical
+    dict set candidate ss $slow
+    dict set candidate ff $fast
+    dict set candidate stack $stack
+    foreach {key pick} {gain_db min gain_ms min op1db min thin max side_dc_ma max} {
+        dict set candidate $key [expr "$pick\([dict get $typical $key], [dict get $slow $key], [dict get $fast $key]\)"]
+    }
+    dict set candidate dc_ma [expr {2.0 * [dict get $candidate side_dc_ma] + $bias_ma / 2.0}]
+    return $candidate
+}
+
+# Search the arrays, bias points and cascode widths
+proc search {gain_load} {
+    global fingers_per_unit group_units array_multiples budget cascode_ratio_max
+    set candidates {}
+    foreach win [widths input] {
+        foreach multiple $array_multiples {
+            set fingers [expr {$fingers_per_unit * $group_units * 7 * $multiple}]
+            set low_ua [expr {1000.0 * [lindex $budget(quiescent_ma) 0] / $fingers}]
+            set high_ua [expr {1000.0 * [lindex $budget(quiescent_ma) 1] / $fingers}]
+            foreach wc [widths cascode] {
+                if {$wc > $cascode_ratio_max * $win} {
+                    continue
+                }
+                for {set step [expr {int(ceil($low_ua / 12.5))}]} {12.5 * $step <= $high_ua} {incr step} {
+                    set candidate [evaluate $win $multiple $wc [expr {12.5 * $step}] $gain_load]
+                    if {$candidate ne ""} {
+                        lappend candidates $candidate
+                    }
+                }
+            }
+        }
+    }
+    return $candidates
+}
+
+# Margin of a candidate, about 1 where it just meets every budget target
+proc score {candidate} {
+    global limit budget
+    set gain [expr {([dict get $candidate gain_db] - $limit(gain_db)) / $budget(gain_margin_db)}]
+    set compression [expr {([dict get $candidate op1db] - $limit(op1db_dbm)) / $budget(op1db_margin_db)}]
+    set current [expr {($limit(path_ma) - [dict get $candidate dc_ma]) / ($limit(path_ma) - $budget(dc_at_1db_ma))}]
+
+    # Break near ties by a tenth of the mean margin
+    return [expr {min($gain, $compression, $current) + 0.1 * ($gain + $compression + $current) / 3.0}]
+}
+
+proc by_score {a b} {
+    set difference [expr {[score $a] - [score $b]}]
+    return [expr {$difference > 0 ? 1 : ($difference < 0 ? -1 : 0)}]
+}
+
+# Parse the command line
+set table [file join $root design unit_finger.tsv]
+set deck [file join $root design unit_finger.sp]
+set out {}
+set gain_load $limit(gain_load)
+set measure 0
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    set word [lindex $argv $index]
+    switch -- $word {
+        -table - -load - -out {
+            if {$index + 1 >= [llength $argv]} {
+                usage
+            }
+            set value [lindex $argv [incr index]]
+            switch -- $word {
+                -table { set table $value }
+                -load { set gain_load $value }
+                -out { set out $value }
+            }
+        }
+        -measure {
+            set measure 1
+        }
+        default {
+            usage
+        }
+    }
+}
+if {![string is double -strict $gain_load] || $gain_load <= 0} {
+    fail "-load must be a positive resistance in ohms, not '$gain_load'"
+}
+if {$out eq ""} {
+    set params_file [file join $root design params.tcl]
+    set load_file [file join $root benches load.inc]
+} else {
+    set params_file [file join $out params.tcl]
+    set load_file [file join $out load.inc]
+}
+
+# Measure the fingers when asked, then read the table
+if {$measure} {
+    measure_table $deck $table
+}
+read_table $table
+say "read [file tail $table]: input widths [widths input] um, cascode widths [widths cascode] um"
+
+# Headroom of the bias stack at ss
+set vdd_tt [dict get $corners tt vdd]
+set vdd_ss [dict get $corners ss vdd]
+set source_w [dict get $source_finger w]
+set source_ua 0.25
+while {$source_ua < 50.0} {
+    set trial [expr {$source_ua + 0.25}]
+    set magnitude [gate_for ss mirror_p $source_w 0 id $trial]
+    if {2.0 * $trial / [finger ss mirror_p $source_w 0 $magnitude gm] > $source_vdsat_v} {
+        break
+    }
+    set source_ua $trial
+}
+set follower_w [lindex [widths follower] 0]
+set follower_vgs(ss) [gate_for ss follower $follower_w 0 id [expr {$follower_density * $follower_w}]]
+set headroom [dict create vdd $vdd_ss source $source_vdsat_v follower $follower_vgs(ss) margin $headroom_margin_v]
+say [format "stack headroom at %.1f V (ss): source %.2f V at %.2f uA a finger, follower %.3f V at %.1f uA/um, margin %.2f V" \
+    $vdd_ss $source_vdsat_v $source_ua $follower_vgs(ss) $follower_density $headroom_margin_v]
+
+# Search the arrays, bias points and cascode widths
+set coupling_ratio [expr {pow(10.0, -$coupling_loss_db / 20.0)}]
+set candidates [search $gain_load]
+if {[llength $candidates] == 0} {
+    fail "no array and bias point in the table fits the quiescent range and the stack headroom"
+}
+
+# Refuse a load that no allowed array can drive to the gain limit
+# An allowed array meets every limit that does not depend on the load.
+set allowed {}
+set best_gain_ms 0.0
+foreach candidate $candidates {
+    if {[dict get $candidate op1db] >= $limit(op1db_dbm) && [dict get $candidate dc_ma] <= $limit(path_ma)
+        && [dict get $candidate thin] <= $budget(thin_v)} {
+        lappend allowed $candidate
+        set best_gain_ms [expr {max($best_gain_ms, [dict get $candidate gain_ms])}]
+    }
+}
+if {[llength $allowed] == 0} {
+    fail "no array in the table meets the compression, current and stress limits together"
+}
+set smallest_load [expr {2.0 * pow(10.0, $limit(gain_db) / 20.0) / ($best_gain_ms / 1000.0)}]
+say [format "largest gm per side allowed is %.1f mS, %.1f mS after the coupling loss, so the smallest load for %.0f dB is %.2f ohm" \
+    [expr {$best_gain_ms / $coupling_ratio}] $best_gain_ms $limit(gain_db) $smallest_load]
+if {$gain_load < $smallest_load} {
+    fail [format "a %.2f ohm differential load cannot reach %.0f dB with any allowed array (it needs %.2f ohm or more)" \
+        $gain_load $limit(gain_db) $smallest_load]
+}
+
+# Keep what also meets the gain limit, then take the smallest array that meets the budget
+set feasible {}
+foreach candidate $allowed {
+    if {[dict get $candidate gain_db] >= $limit(gain_db)} {
+        lappend feasible $candidate
+    }
+}
+set ranked [lsort -decreasing -command by_score $feasible]
+set chosen {}
+foreach candidate [lsort -integer -index 1 [lmap candidate $ranked {list $candidate [dict get $candidate fingers]}]] {
+    if {[score [lindex $candidate 0]] >= 1.0} {
+        set chosen [lindex $candidate 0]
+        break
+    }
+}
+if {$chosen eq ""} {
+    set chosen [lindex $ranked 0]
+}
+say "[llength $candidates] arrays and bias points tried, [llength $feasible] meet every limit; the best five by margin:"
+foreach candidate [lrange $ranked 0 4] {
+    say [format "  input %g um x %d, cascode %g um, %.1f uA a finger: gain %.1f dB, op1db %.1f dBm, %.1f mA a path at 1 dB, margin %.2f" \
+        [dict get $candidate win] [dict get $candidate fingers] [dict get $candidate wc] [dict get $candidate finger_ua] \
+        [dict get $candidate gain_db] [dict get $candidate op1db] [dict get $candidate dc_ma] [score $candidate]]
+}
+dict with chosen {}
+set margin [score $chosen]
+say [format "chosen: input %g um x %d fingers a side, cascode %g um, %.1f uA a finger (margin %.2f, the smallest array at 1 or more when one exists)" \
+    $win $fingers $wc $finger_ua $margin]
+
+# Units of each segment, in groups of four as the layout needs
+set segments {}
+foreach weight $weights {
+    lappend segments $weight [expr {$group_units * $multiple * $weight}]
+}
+set typical [dict get $chosen tt]
+set slow [dict get $chosen ss]
+set vx [dict get $typical vx]
+set vcg [dict get $typical vcg]
+set vb [dict get $typical vb]
+set cascode_vgs [expr {$vcg - $vx}]
+say [format "segments %s units a side, %d fingers a unit, input finger %g/%g um, cascode finger %g/%g um" \
+    $segments $fingers_per_unit $win $lengths(input) $wc $lengths(cascode)]
+say [format "gm a side %.1f mS at tt and %.1f mS at ss (budget %.0f mS), quiescent %.2f mA a side (budget %s mA)" \
+    [dict get $typical gm_ms] [dict get $slow gm_ms] $budget(gm_ms) $quiescent_ma [join $budget(quiescent_ma) " to "]]
+say [format "gain into %g ohm %.1f dB at tt and %.1f dB at ss after %.1f dB of coupling loss (limit %.0f dB)" \
+    $gain_load [dict get $typical gain_db] [dict get $slow gain_db] $coupling_loss_db $limit(gain_db)]
+say [format "op1db into %g ohm %.1f dBm at tt and %.1f dBm at ss, from %.1f mA and %.1f mA of fundamental a side (limit %.0f dBm)" \
+    $limit(compression_load) [dict get $typical op1db] [dict get $slow op1db] [dict get $typical fundamental_ma] \
+    [dict get $slow fundamental_ma] $limit(op1db_dbm)]
+say [format "current a path at the 1 dB drive %.1f mA, %.2f mA of it the bias share (budget %.0f mA, limit %.0f mA)" \
+    $dc_ma [expr {$bias_ma / 2.0}] $budget(dc_at_1db_ma) $limit(path_ma)]
+
+# Swing and headroom
+set swing_100 [expr {sqrt(2.0 * 1e-3 * pow(10.0, $limit(op1db_dbm) / 10.0) * $limit(compression_load))}]
+set swing_200 [expr {sqrt(2.0 * 1e-3 * pow(10.0, $limit(op1db_dbm) / 10.0) * 200.0)}]
+set drain_low [expr {$vdd_ss - [dict get $slow fundamental_ma] * 1e-3 * $limit(compression_load) / 2.0}]
+say [format "swing at %.0f dBm: %.2f V peak differential into 100 ohm, %.2f V into 200 ohm, %.2f V and %.2f V a side" \
+    $limit(op1db_dbm) $swing_100 $swing_200 [expr {$swing_100 / 2.0}] [expr {$swing_200 / 2.0}]]
+say [format "VX %.2f V at tt and %.2f V at ss, VB %.3f V, VCASC = VCG %.3f V at tt (plan 2.2 V)" \
+    $vx [dict get $slow vx] $vb $vcg]
+say [format "headroom at %.1f V (ss): drain low point %.2f V at the 1 dB drive leaves the cascode %.2f V over VX" \
+    $vdd_ss $drain_low [expr {$drain_low - [dict get $slow vx_high]}]]
+say [format "stress 3 dB past the 1 dB drive: thin oxide %.2f V (limit %.2f V), cascode Vgs up to %.2f V (limit %.1f V)" \
+    $thin $budget(thin_v) [expr {[dict get $slow vcg] - [dict get $slow vx_low]}] $budget(thick_vgs_v)]
+
+# Replica and the VB loop
+set replica_ua [expr {$replica_fingers * $finger_ua}]
+set gm_replica_us [expr {$replica_fingers * [finger tt input $win $vx $vb gm]}]
+set follower_finger_ua [expr {[dict get $vb_follower ua] / [dict get $vb_follower fingers]}]
+set vb_follower_vgs [gate_for tt cascode [dict get $vb_follower w] $vb id $follower_finger_ua]
+set gm_vb_follower_us [expr {[dict get $vb_follower fingers] * [finger tt cascode [dict get $vb_follower w] $vb $vb_follower_vgs gm]}]
+
+# Raise the replica drain with a resistor under the follower until the source
+# mirror's output sits at its reference's Vds at tt. The thick cascode's DIBL
+# otherwise holds the replica's VX tens of mV below the segments', and a
+# higher drain would starve the source mirror at ss.
+set reference_fingers [expr {4 * int(ceil($iref_ua / $source_ua / 4.0))}]
+set source_each [expr {$iref_ua / $reference_fingers}]
+set source_vgs [gate_for tt mirror_p $source_w 0 id $source_each]
+set drain_top [expr {$vdd_tt - $source_vgs}]
+set vb_ss [dict get $slow vb]
+set vb_follower_vgs_ss [gate_for ss cascode [dict get $vb_follower w] $vb_ss id $follower_finger_ua]
+set shift_ohm [expr {max(0.0, ($drain_top - $vb - $vb_follower_vgs) / ([dict get $vb_follower ua] * 1e-6))}]
+set shift_ohm [expr {1000.0 * round($shift_ohm / 1000.0)}]
+if {$shift_ohm < $poly(head_ohm) + $poly(ohm_per_um) * $poly(min_l)} {
+    fail [format "no room above the VB follower for a level shift (%.0f ohm)" $shift_ohm]
+}
+set shift_length [expr {ceil(100.0 * ($shift_ohm - $poly(head_ohm)) / $poly(ohm_per_um)) / 100.0}]
+set replica_drain [expr {$vb + $vb_follower_vgs + [dict get $vb_follower ua] * 1e-6 * $shift_ohm}]
+set vb_decap [mim_units 1.0]
+set vb_node_pf [expr {[mim_pf $vb_decap] + 1e-3 * ($replica_fingers * ([finger tt input $win $vx $vb cgs] \
+    + [finger tt input $win $vx $vb cgd]) + [dict get $vb_follower fingers] \
+    * [finger tt cascode [dict get $vb_follower w] $vb $vb_follower_vgs cgs])}]
+set shift_bypass [mim_units [expr {3.0 * $vb_node_pf}]]
+set compensation [mim_units [expr {$loop_pole_ratio * $gm_replica_us * $vb_node_pf / $gm_vb_follower_us}]]
+set unity_hz [expr {$gm_replica_us * 1e-6 / ([mim_pf $compensation] * 1e-12) / (2 * acos(-1))}]
+set second_hz [expr {$gm_vb_follower_us * 1e-6 / ($vb_node_pf * 1e-12) / (2 * acos(-1))}]
+set phase_margin [expr {90.0 - atan($unity_hz / $second_hz) * 180.0 / acos(-1)}]
+say [format "replica %d fingers at %.1f uA, gm %.2f mS; VB follower %d x %g/%g um at %.0f uA, gm %.2f mS, replica drain %.2f V" \
+    $replica_fingers $replica_ua [expr {$gm_replica_us / 1000.0}] [dict get $vb_follower fingers] [dict get $vb_follower w] \
+    [dict get $vb_follower l] [dict get $vb_follower ua] [expr {$gm_vb_follower_us / 1000.0}] $replica_drain]
+say [format "level shift under the VB follower %.0f ohm (l %.2f um), bypassed by %.2f pF, puts the replica drain at %.2f V at tt and %.2f V at ss" \
+    $shift_ohm $shift_length [mim_pf $shift_bypass] $replica_drain [expr {$vb_ss + $vb_follower_vgs_ss + [dict get $vb_follower ua] * 1e-6 * $shift_ohm}]]
+say [format "VB loop: %.2f pF at the replica drain sets %.0f MHz of unity gain, %.2f pF on VB puts the follower pole at %.0f MHz, phase margin about %.0f degrees" \
+    [mim_pf $compensation] [expr {$unity_hz / 1e6}] $vb_node_pf [expr {$second_hz / 1e6}] $phase_margin]
+
+# Stack for VCASC, with a thin diode of low enough density to leave room for the resistor
+set stack [dict get $chosen stack]
+set vcasc [dict get $stack vcasc]
+set stack_fingers [dict get $stack fingers]
+set resistor [dict get $stack resistor]
+set diode [dict get $stack diode]
+set stack_length [expr {ceil(100.0 * ($resistor - $poly(head_ohm)) / $poly(ohm_per_um)) / 100.0}]
+set follower_fingers [expr {int(ceil($stack_current_ua / ($follower_density * [dict get $follower_finger w])))}]
+set vcg_fingers [expr {int(round($follower_fingers * $vcg_follower_ua / $stack_current_ua))}]
+set density [expr {$stack_current_ua / ($follower_fingers * [dict get $follower_finger w])}]
+set follower_gate [expr {$vcasc + [gate_for tt follower $follower_w 0 id [expr {$density * $follower_w}]]}]
+say [format "stack at %.0f uA: thin diode of %d fingers at %.3f V, %.0f ohm (l %.2f um), thick diode to VCASC %.3f V, matched follower to %.3f V" \
+    $stack_current_ua $stack_fingers $diode $resistor $stack_length $vcasc $follower_gate]
+say [format "followers in their own p-wells: matched %d x %g/%g um, VCG %d x %g/%g um at %.0f uA, %.2f uA/um" \
+    $follower_fingers [dict get $follower_finger w] [dict get $follower_finger l] $vcg_fingers \
+    [dict get $follower_finger w] [dict get $follower_finger l] $vcg_follower_ua $density]
+
+# PMOS source from VDD: every output at the density that leaves the stack its headroom
+set replica_source [expr {round($replica_ua / $source_each)}]
+set stack_source [expr {round($stack_current_ua / $source_each)}]
+if {abs($replica_source * $source_each - $replica_ua) > 1e-6 || abs($stack_source * $source_each - $stack_current_ua) > 1e-6} {
+    fail "the source mirror cannot make $replica_ua uA and $stack_current_ua uA from $reference_fingers reference fingers"
+}
+set vcasc_ss [lindex [stack_vx ss $win $wc $finger_ua $stack] 1]
+set headroom_ss [expr {$vdd_ss - $vcasc_ss - [gate_for ss follower $follower_w 0 id [expr {$density * $follower_w}]]}]
+say [format "source mirror %d reference fingers of %g/%g um at %.2f uA (|Vgs| %.2f V), %d to the replica, %d to the stack; %.2f V left for the stack source at ss" \
+    $reference_fingers $source_w [dict get $source_finger l] $source_each $source_vgs $replica_source $stack_source $headroom_ss]
+
+# Sinking cascode mirror from IREF
+set sink_each [expr {$iref_ua / [dict get $sink ref_fingers]}]
+set sink_gate [gate_for tt mirror_n [dict get $sink input w] 0 id $sink_each]
+set sink_cascode [gate_for_fast tt [lindex [widths cascode] 0] $sink_gate [expr {$sink_each * [lindex [widths cascode] 0] / [dict get $sink cascode w]}]]
+set feed_fingers [dict get $sink ref_fingers]
+set vcg_sink_fingers [expr {int(round($vcg_follower_ua / $sink_each))}]
+set vb_sink_fingers [expr {int(round([dict get $vb_follower ua] / $sink_each))}]
+set vdd_bias_ua [expr {$iref_ua + $replica_ua + $stack_current_ua + $vcg_follower_ua + [dict get $vb_follower ua]}]
+set mirror_ratio [expr {$quiescent_ma * 1000.0 / $iref_ua}]
+say [format "IREF %.0f uA into %d reference fingers: gate %.3f V, IREF pin about %.2f V; sinks %d to the source mirror, %d to VCG, %d to VB" \
+    $iref_ua [dict get $sink ref_fingers] $sink_gate [expr {$sink_gate + $sink_cascode}] $feed_fingers $vcg_sink_fingers $vb_sink_fingers]
+say [format "mirror ratio %.1f from IREF to a side (replica %.2f times IREF, %d fingers a side over %d replica fingers); bias draws %.0f uA from VDD" \
+    $mirror_ratio [expr {$replica_ua / $iref_ua}] $fingers $replica_fingers $vdd_bias_ua]
+
+# Coupling capacitor and bias resistor of each side
+set input_cgs [finger tt input $win $vx $vb cgs]
+set input_cgd [finger tt input $win $vx $vb cgd]
+set miller [expr {[finger tt input $win $vx $vb gm] / [finger tt cascode $wc $vx $cascode_vgs gm]}]
+set input_pf [expr {$fingers * ($input_cgs + $input_cgd * (1.0 + $miller)) / 1000.0}]
+set coupling [mim_units [expr {$input_pf * $coupling_ratio / (1.0 - $coupling_ratio)}]]
+set input_ohm [expr {1.0 / ($omega * $input_pf * 1e-12)}]
+set bias_ohm [expr {1000.0 * ceil($bias_resistor_ratio * $input_ohm / 1000.0)}]
+set bias_length [expr {ceil(100.0 * ($bias_ohm - $poly(head_ohm)) / $poly(ohm_per_um)) / 100.0}]
+say [format "input %.3f pF a side (Miller factor %.2f), coupling %d x %gx%g um MIM = %.2f pF, bias resistor %.0f ohm (l %.2f um), %.0f times the gate reactance" \
+    $input_pf [expr {1.0 + $miller}] [dict get $coupling count] [dict get $coupling w] [dict get $coupling l] [mim_pf $coupling] \
+    $bias_ohm $bias_length [expr {$bias_ohm / $input_ohm}]]
+
+# Cascode gate lines, their decaps and the VCG reservoir
+set cascode_cgg [expr {[finger tt cascode $wc $vx $cascode_vgs cgs] + [finger tt cascode $wc $vx $cascode_vgs cgd]}]
+set cg_decaps {}
+set line_pf {}
+foreach {weight units} $segments {
+    set gates_pf [expr {2 * $fingers_per_unit * $units * $cascode_cgg / 1000.0}]
+    set decap [mim_units [expr {$cg_decap_ratio * $gates_pf}]]
+    lappend cg_decaps $weight $decap
+    dict set line_pf $weight [expr {$gates_pf + [mim_pf $decap]}]
+    say [format "CG line %d: %.3f pF of cascode gates and a %d x %gx%g um decap, %.2f pF in all" \
+        $weight $gates_pf [dict get $decap count] [dict get $decap w] [dict get $decap l] [dict get $line_pf $weight]]
+}
+set largest_line [dict get $line_pf 4]
+set reservoir_pf [expr {max($reservoir_ratio * $largest_line, 2.0 * $largest_line * ($vcg - $droop_v) / $droop_v)}]
+set reservoir [mim_units $reservoir_pf]
+say [format "VCG reservoir %d x %gx%g um = %.1f pF, %.1f times the largest line, so both paths switching it droop %.3f V" \
+    [dict get $reservoir count] [dict get $reservoir w] [dict get $reservoir l] [mim_pf $reservoir] \
+    [expr {[mim_pf $reservoir] / $largest_line}] [expr {$vcg * 2.0 * $largest_line / ([mim_pf $reservoir] + 2.0 * $largest_line)}]]
+set vcasc_decap [mim_units 2.0]
+set follower_cgs_pf [expr {$vcg_fingers * [dict get $follower_finger w] / $follower_w \
+    * [finger tt follower $follower_w 0 [expr {$follower_gate - $vcasc}] cgs] / 1000.0}]
+set vfg_decap [mim_units [expr {4.0 * $follower_cgs_pf}]]
+say [format "decaps: VB %.2f pF, VCASC %.2f pF, VCG follower gate %.2f pF (4 times its %.2f pF of Cgs)" \
+    [mim_pf $vb_decap] [mim_pf $vcasc_decap] [mim_pf $vfg_decap] $follower_cgs_pf]
+
+# Enable drivers, sized at ss for the RC of their line
+set pullup_w [lindex [widths pullup] 0]
+set pulldown_w [lindex [widths pulldown] 0]
+set vcg_ss [dict get $slow vcg]
+set pullup_ohm_um [expr {1e6 / [finger ss pullup $pullup_w 0 $vcg_ss gds] * $pullup_w}]
+set pulldown_ohm_um [expr {1e6 / [finger ss pulldown $pulldown_w 0 $vdd_ss gds] * $pulldown_w}]
+set pullup_cgg [expr {([finger tt pullup $pullup_w 0 $vcg cgs] + [finger tt pullup $pullup_w 0 $vcg cgd]) / $pullup_w}]
+set pulldown_cgg [expr {([finger tt pulldown $pulldown_w 0 $vdd_tt cgs] + [finger tt pulldown $pulldown_w 0 $vdd_tt cgd]) / $pulldown_w}]
+set enables {}
+foreach {weight units} $segments {
+    set line [dict get $line_pf $weight]
+    set output {}
+    foreach {role ohm_um finger_w} [list n $pulldown_ohm_um [dict get $enable_finger wn] p $pullup_ohm_um [dict get $enable_finger wp]] {
+        set width [expr {$ohm_um * $line * 1e-12 / ($enable_rc_design * 1e-9)}]
+        dict set output $role [expr {max(2, 2 * int(ceil($width / $finger_w / 2.0)))}]
+    }
+    set load_ff [expr {[dict get $output n] * [dict get $enable_finger wn] * $pulldown_cgg \
+        + [dict get $output p] * [dict get $enable_finger wp] * $pullup_cgg}]
+    set first {}
+    foreach role {n p} {
+        dict set first $role [expr {max(2, 2 * int(ceil([dict get $output $role] / $enable_fanout / 2.0)))}]
+    }
+    set rise_ns [expr {$pullup_ohm_um / ([dict get $output p] * [dict get $enable_finger wp]) * $line * 1e-3}]
+    set fall_ns [expr {$pulldown_ohm_um / ([dict get $output n] * [dict get $enable_finger wn]) * $line * 1e-3}]
+    dict set enables $weight [dict create wn [dict get $enable_finger wn] wp [dict get $enable_finger wp] \
+        l [dict get $enable_finger l] first [list [dict get $first n] [dict get $first p]] \
+        output [list [dict get $output n] [dict get $output p]]]
+    say [format "enable driver %d: output %d n and %d p fingers, first %d n and %d p; RC at ss %.2f ns rising and %.2f ns falling (limit %.1f ns), %.0f fF of output gates" \
+        $weight [dict get $output n] [dict get $output p] [dict get $first n] [dict get $first p] $rise_ns $fall_ns $enable_rc_ns $load_ff]
+}
+
+# Output capacitance at code 7, tt, and the bench loads
+set output_ff [expr {$fingers * [finger tt cascode $wc $vx $cascode_vgs cdd]}]
+set output_pf [expr {$output_ff / 2000.0}]
+set loads {}
+foreach {name ohms} [list load200 $gain_load load100 $limit(compression_load)] {
+    set inductance [expr {$ohms / ($quality * $omega)}]
+    set capacitance [expr {$quality / ($ohms * $omega) - $output_pf * 1e-12}]
+    if {$capacitance <= 0} {
+        fail [format "the driver's %.3f pF of output capacitance exceeds the tank capacitance of the %g ohm load" $output_pf $ohms]
+    }
+    lappend loads $name [dict create ohms $ohms inductance $inductance capacitance $capacitance]
+    say [format "%s: %g ohm, L %.4g nH differential as two %.4g nH halves, C %.4g pF (%.4g pF less %.3f pF of driver output)" \
+        $name $ohms [expr {$inductance * 1e9}] [expr {$inductance * 0.5e9}] [expr {$capacitance * 1e12}] \
+        [expr {$quality / ($ohms * $omega) * 1e12}] $output_pf]
+}
+
+# Write params.tcl, each path with its own entry
+proc cap_text {cap} {
+    return "w [dict get $cap w] l [dict get $cap l] count [dict get $cap count]"
+}
+set path_lines [list \
+    "        input    {device nfet_01v8 w [format %g $win] l [format %g $lengths(input)]}" \
+    "        cascode  {device nfet_g5v0d10v5 w [format %g $wc] l [format %g $lengths(cascode)]}" \
+    "        segments {$segments}" \
+    "        coupling {[cap_text $coupling]}" \
+    "        bias_resistor {device res_high_po_0p35 l [format %.2f $bias_length]}" \
+    "        cg_decap {1 {[cap_text [dict get $cg_decaps 1]]} 2 {[cap_text [dict get $cg_decaps 2]]} 4 {[cap_text [dict get $cg_decaps 4]]}}"]
+set text [list \
+    "# Driver pair sizes" \
+    "" \
+    "# Written by design/sizing.tcl from [file tail $table]. Path A and path B keep" \
+    "# their own entries, so a change to one path reaches that path alone." \
+    "# A unit is two input fingers under two cascode fingers, and each segment" \
+    "# weight maps to its units per side. Voltages are the tt design values, IREF" \
+    "# is in A, ratio is a side's quiescent current over IREF, and branches is the" \
+    "# bias current drawn from VDD in units of IREF." \
+    "set params \{" \
+    "    path_a \{" {*}$path_lines "    \}" \
+    "    path_b \{" {*}$path_lines "    \}" \
+    "    bias \{" \
+    [format "        vb %.3f" $vb] \
+    [format "        vx %.2f" $vx] \
+    [format "        vcasc %.3f" $vcasc] \
+    [format "        vcg %.3f" $vcg] \
+    [format "        iref %ge-6" $iref_ua] \
+    [format "        ratio %.4g" $mirror_ratio] \
+    [format "        branches %.4g" [expr {$vdd_bias_ua / $iref_ua}]] \
+    "        replica {input {device nfet_01v8 w [format %g $win] l [format %g $lengths(input)]} cascode {device nfet_g5v0d10v5 w [format %g $wc] l [format %g $lengths(cascode)]} fingers $replica_fingers}" \
+    "        vb_follower {device nfet_g5v0d10v5 w [dict get $vb_follower w] l [dict get $vb_follower l] fingers [dict get $vb_follower fingers]}" \
+    "        level_shift {resistor {device res_high_po_0p35 l [format %.2f $shift_length]} bypass {[cap_text $shift_bypass]}}" \
+    "        stack {diode_fingers $stack_fingers resistor {device res_high_po_0p35 l [format %.2f $stack_length]} cascode_fingers 1}" \
+    "        followers {device nfet_g5v0d10v5 w [dict get $follower_finger w] l [dict get $follower_finger l] matched $follower_fingers vcg $vcg_fingers}" \
+    "        sink {input {[dict get $sink input]} cascode {[dict get $sink cascode]} reference $feed_fingers feed $feed_fingers vcg $vcg_sink_fingers vb $vb_sink_fingers}" \
+    "        source {device pfet_g5v0d10v5 w [format %g $source_w] l [dict get $source_finger l] reference $reference_fingers replica $replica_source stack $stack_source}" \
+    "        compensation {[cap_text $compensation]}" \
+    "        vb_decap {[cap_text $vb_decap]}" \
+    "        vcasc_decap {[cap_text $vcasc_decap]}" \
+    "        vfg_decap {[cap_text $vfg_decap]}" \
+    "        reservoir {[cap_text $reservoir]}" \
+    "    \}" \
+    "    enable \{" \
+    "        1 {[dict get $enables 1]}" \
+    "        2 {[dict get $enables 2]}" \
+    "        4 {[dict get $enables 4]}" \
+    "    \}" \
+    "    load {output_pf [format %.4f $output_pf] c200_pf [format %.4f [expr {[dict get $loads load200 capacitance] * 1e12}]] c100_pf [format %.4f [expr {[dict get $loads load100 capacitance] * 1e12}]]}" \
+    "\}"]
+file mkdir [file dirname $params_file]
+set channel [open $params_file w]
+puts $channel [join $text \n]
+close $channel
+say "wrote $params_file"
+
+# Write the bench loads
+set text [list \
+    "* Bench loads of the driver pair" \
+    "* Written by design/sizing.tcl. Parallel RLC across the outputs with Q [format %g $quality] at [format %g [expr {$frequency / 1e9}]] GHz, the" \
+    "* inductance split into two halves that also feed the drains from the supply pin." \
+    [format "* The capacitance is less the driver output capacitance of %.4f pF (code 7, tt, schematic)." $output_pf]]
+foreach {name setting} $loads {
+    set half [expr {[dict get $setting inductance] / 2.0 * 1e9}]
+    lappend text "" \
+        ".subckt $name outp outn vdd" \
+        [format "LP outp vdd %.5gn" $half] \
+        [format "LN outn vdd %.5gn" $half] \
+        [format "RD outp outn %g" [dict get $setting ohms]] \
+        [format "CD outp outn %.5gp" [expr {[dict get $setting capacitance] * 1e12}]] \
+        ".ends $name"
+}
+file mkdir [file dirname $load_file]
+set channel [open $load_file w]
+puts $channel [join $text \n]
+close $channel
+say "wrote $load_file"
