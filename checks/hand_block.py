@@ -1,0 +1,335 @@
+#!/usr/bin/env python3
+# Hand check of the driver pair
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+# Find the shared readers beside this script, also when a test loads the script by its path
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bench_log
+import hand
+from bench_log import CheckError
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMS = ROOT / "design" / "params.tcl"
+SIGNOFF = ROOT / "build" / "signoff" / "driver_pair" / "spec"
+
+PATHS = ("a", "b")
+WEIGHTS = ("1", "2", "4")
+FINGERS_PER_UNIT = 2
+VDD_TT = 3.3
+GAIN_LOAD_OHM = 200.0
+COMPRESSION_LOAD_OHM = 100.0
+
+# The hand gain leaves out the coupling capacitor's divider (about 1 dB by design),
+# the cascode pole and the tank's detuning, which can only lower the gain. So the
+# bench may fall further below the hand value than above it. A factor of 2 is 6 dB.
+GAIN_BELOW_DB = 2.5
+GAIN_ABOVE_DB = 0.5
+
+# A cascode stage at its tank's resonance inverts. Detuning and the cascode pole
+# move the phase by tens of degrees at most, while a swapped output moves it by 180.
+PHASE_TOLERANCE_DEG = 45.0
+
+# The quasi-static estimate leaves out the output swing and the memory of the bias
+# network. The coupling loss moves the drive but not the output power at 1 dB.
+# A factor of 2 in output power is 3 dB.
+COMPRESSION_TOLERANCE_DB = 1.5
+
+# The quiescent current must follow the mirror within 10 % at tt
+CURRENT_TOLERANCE = 0.10
+
+# Reference drive for the small-signal gain of the estimate, V peak differential
+REFERENCE_DRIVE = 0.01
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I)
+
+# The input finger under its cascode finger, swept in gate voltage, with the drain at the supply
+FINGER_DECK = """\
+* Input finger under its cascode finger at tt
+.lib {models} tt
+XIN x g 0 0 sky130_fd_pr__nfet_01v8 w={w_input:g} l={l_input:g}
+XCAS d cg x 0 sky130_fd_pr__nfet_g5v0d10v5 w={w_cascode:g} l={l_cascode:g}
+VD d 0 {vdd:g}
+VCG cg 0 {vcg:g}
+VG g 0 0
+.control
+set num_threads=1
+dc vg 0 {sweep_top:g} {sweep_step:g}
+let finger_a = -i(vd)
+wrdata curve.txt finger_a
+.endc
+.end
+"""
+SWEEP_TOP = 1.8
+SWEEP_STEP = 0.001
+
+
+def report(message):
+    print(f"hand_block: {message}", flush=True)
+
+
+def read_bench(path, names):
+    values = bench_log.read_named(path, names)
+    text = Path(path).read_text(errors="replace")
+    for number, line in enumerate(text.splitlines(), 1):
+        if ERROR_LINE.search(line):
+            raise CheckError(f"{path}:{number}: the simulator reported '{line.strip()}'")
+    return values
+
+
+def ac_names(path):
+    return (f"gain_{path}_db", f"phase_{path}_deg", f"feed_{path}_ma")
+
+
+def compression_names(path):
+    return (f"op1db_{path}_dbm", f"feed_q_{path}_ma", f"idd_q_{path}_ma")
+
+
+def read_sizes(params_path, path):
+    """Finger sizes and counts of one path, and the cascode gate voltage, from params.tcl."""
+    text, where = hand.read_params(params_path), str(params_path)
+    entry = f"path_{path}"
+    for role, device in (("input", "nfet_01v8"), ("cascode", "nfet_g5v0d10v5")):
+        named = hand.entry(text, (entry, role, "device"), where).strip()
+        if named != device:
+            raise CheckError(f"{where}: {entry} {role} device is '{named}', the finger deck models {device}")
+    units = sum(whole(text, (entry, "segments", weight), where) for weight in WEIGHTS)
+    return {
+        "w_input": hand.positive(text, (entry, "input", "w"), where),
+        "l_input": hand.positive(text, (entry, "input", "l"), where),
+        "w_cascode": hand.positive(text, (entry, "cascode", "w"), where),
+        "l_cascode": hand.positive(text, (entry, "cascode", "l"), where),
+        "vcg": hand.positive(text, ("bias", "vcg"), where),
+        "fingers": FINGERS_PER_UNIT * units,
+    }
+
+
+def whole(text, keys, where):
+    value = hand.entry(text, keys, where).strip()
+    if not re.fullmatch(r"[1-9]\d*", value):
+        raise CheckError(f"{where}: params {'/'.join(keys)} is '{value}', not a positive whole number")
+    return int(value)
+
+
+def read_bias(params_path):
+    """IREF in A and the finger counts of the mirrors that copy it."""
+    text, where = hand.read_params(params_path), str(params_path)
+    bias = {"iref": hand.positive(text, ("bias", "iref"), where),
+            "replica": whole(text, ("bias", "replica", "fingers"), where)}
+    for mirror, branches in (("sink", ("reference", "feed", "vcg", "vb")), ("source", ("reference", "replica", "stack"))):
+        for branch in branches:
+            bias[f"{mirror}_{branch}"] = whole(text, ("bias", mirror, branch), where)
+    return bias
+
+
+def mirror_ratio(bias, fingers):
+    """Quiescent current of one side over IREF.
+
+    The sink copies IREF into the source's reference, the source copies that into
+    the VB replica, and the input fingers of a side copy the replica's fingers.
+    """
+    feed = bias["sink_feed"] / bias["sink_reference"]
+    return feed * bias["source_replica"] / bias["source_reference"] * fingers / bias["replica"]
+
+
+def bias_branches(bias):
+    """Current that the bias draws from VDD, over IREF: the source's three branches and the two followers."""
+    feed = bias["sink_feed"] / bias["sink_reference"]
+    source = (bias["source_reference"] + bias["source_replica"] + bias["source_stack"]) / bias["source_reference"]
+    followers = (bias["sink_vb"] + bias["sink_vcg"]) / bias["sink_reference"]
+    return feed * source + followers
+
+
+def hand_current_ma(bias, fingers):
+    """IREF times the mirror ratio times two sides, plus half of the bias branches."""
+    return 1000 * bias["iref"] * (2 * mirror_ratio(bias, fingers) + bias_branches(bias) / 2)
+
+
+def finger_curve(sizes):
+    """Drain current of one input finger under its cascode against gate voltage, as two lists."""
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    if not models.is_file():
+        raise CheckError(f"no kit models at {models} (set PDK_ROOT)")
+    deck = FINGER_DECK.format(models=models, vdd=VDD_TT, sweep_top=SWEEP_TOP, sweep_step=SWEEP_STEP,
+                              **{name: sizes[name] for name in ("w_input", "l_input", "w_cascode", "l_cascode", "vcg")})
+
+    # Run ngspice in a folder of its own, with the kit's compatibility mode and one thread
+    with tempfile.TemporaryDirectory(prefix="hand_block_") as folder:
+        Path(folder, ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        Path(folder, "finger.sp").write_text(deck)
+        environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
+        try:
+            done = subprocess.run(["ngspice", "-b", "finger.sp"], cwd=folder, env=environment,
+                                  stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        except FileNotFoundError:
+            raise CheckError("ngspice is not on PATH") from None
+        log = done.stdout + done.stderr
+        errors = [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]
+        curve = Path(folder, "curve.txt")
+        if done.returncode != 0 or errors or not curve.is_file():
+            raise CheckError(f"ngspice failed on the finger deck (exit {done.returncode}): {'; '.join(errors[:3])}")
+        gates, currents = [], []
+        for line in curve.read_text().splitlines():
+            fields = line.split()
+            if len(fields) != 2:
+                raise CheckError(f"garbled line '{line.strip()}' in the finger sweep")
+            gates.append(float(fields[0]))
+            currents.append(float(fields[1]))
+
+    expected = round(SWEEP_TOP / SWEEP_STEP) + 1
+    if len(gates) != expected:
+        raise CheckError(f"the finger sweep has {len(gates)} points, not {expected}")
+    return gates, currents
+
+
+def current_at(curve, gate):
+    """Finger current at a gate voltage, interpolated, and held at the sweep's ends."""
+    gates, currents = curve
+    if gate <= gates[0]:
+        return currents[0]
+    if gate >= gates[-1]:
+        return currents[-1]
+    index = min(int((gate - gates[0]) / (gates[1] - gates[0])), len(gates) - 2)
+    fraction = (gate - gates[index]) / (gates[index + 1] - gates[index])
+    return currents[index] + fraction * (currents[index + 1] - currents[index])
+
+
+def quiescent_gate(curve, finger_a):
+    """Gate voltage at which one finger carries finger_a."""
+    gates, currents = curve
+    for index in range(1, len(gates)):
+        if currents[index - 1] <= finger_a <= currents[index]:
+            fraction = (finger_a - currents[index - 1]) / (currents[index] - currents[index - 1])
+            return gates[index - 1] + fraction * (gates[index] - gates[index - 1])
+    raise CheckError(f"a finger current of {1e6 * finger_a:.4g} uA lies outside the finger's sweep "
+                     f"({1e6 * currents[0]:.4g} to {1e6 * currents[-1]:.4g} uA)")
+
+
+def output_amplitude(curve, fingers, gate, drive, points=256):
+    """Differential output fundamental, V peak, into the compression load for a differential drive in V peak.
+
+    Each side's current follows the finger's DC curve, so a side that is driven below
+    its threshold carries nothing, which is the class-AB current limit.
+    """
+    total = 0.0
+    for index in range(points):
+        angle = 2 * math.pi * index / points
+        swing = drive / 2 * math.sin(angle)
+        difference = fingers * (current_at(curve, gate + swing) - current_at(curve, gate - swing))
+        total += difference * math.sin(angle)
+    return 2 * total / points * COMPRESSION_LOAD_OHM / 2
+
+
+def hand_path(curve, fingers, feed_ma, feed_q_ma):
+    """Hand gain from gm at the ac bench's current, and the 1 dB point at the compression bench's current."""
+    # Find gm of the enabled fingers at the ac bench's drain current
+    gate = quiescent_gate(curve, feed_ma / 1000 / 2 / fingers)
+    step = 0.005
+    gm = fingers * (current_at(curve, gate + step) - current_at(curve, gate - step)) / (2 * step)
+    gain_db = 20 * math.log10(gm * GAIN_LOAD_OHM / 2)
+
+    # Raise the drive in 0.25 dB steps until the gain falls 1 dB, then bisect
+    gate = quiescent_gate(curve, feed_q_ma / 1000 / 2 / fingers)
+    reference = output_amplitude(curve, fingers, gate, REFERENCE_DRIVE) / REFERENCE_DRIVE
+
+    def drop(drive):
+        return 20 * math.log10(reference * drive / output_amplitude(curve, fingers, gate, drive))
+
+    low = REFERENCE_DRIVE
+    while drop(high := low * 10 ** (0.25 / 20)) < 1:
+        low = high
+        if gate + high / 2 > SWEEP_TOP:
+            raise CheckError(f"the estimate does not compress by 1 dB within the finger's sweep of {SWEEP_TOP:g} V")
+    for _ in range(30):
+        middle = (low + high) / 2
+        low, high = (middle, high) if drop(middle) < 1 else (low, middle)
+    amplitude = output_amplitude(curve, fingers, gate, low)
+    op1db_dbm = 10 * math.log10(amplitude ** 2 / (2 * COMPRESSION_LOAD_OHM) / 1e-3)
+    return {"gm_ms": 1000 * gm, "gain_db": gain_db, "op1db_dbm": op1db_dbm, "drive_1db_v": low}
+
+
+def phase_offset(phase_deg):
+    """Distance of a phase from 180 degrees, wrapped into -180 to 180."""
+    return (phase_deg - 180 + 180) % 360 - 180
+
+
+def within_db(measured, expected, tolerance):
+    return abs(measured - expected) <= tolerance
+
+
+def within_ratio(measured, expected, tolerance=CURRENT_TOLERANCE):
+    return abs(measured - expected) <= tolerance * abs(expected)
+
+
+def compare(ac, compression, hands):
+    """Each comparison as (text, agrees)."""
+    results = []
+    for path in PATHS:
+        value, expected = ac[f"gain_{path}_db"], hands[path]["gain_db"]
+        results.append((f"gain_{path}_db {value:.3f} dB is {value - expected:+.3f} dB from {expected:.3f} dB by hand, "
+                        f"limits -{GAIN_BELOW_DB:g} and +{GAIN_ABOVE_DB:g} dB",
+                        -GAIN_BELOW_DB <= value - expected <= GAIN_ABOVE_DB))
+        offset = phase_offset(ac[f"phase_{path}_deg"])
+        results.append((f"phase_{path}_deg {ac[f'phase_{path}_deg']:.2f} deg is {offset:+.2f} deg from an inverting stage, "
+                        f"limit {PHASE_TOLERANCE_DEG:g} deg", abs(offset) <= PHASE_TOLERANCE_DEG))
+        value, expected = compression[f"op1db_{path}_dbm"], hands[path]["op1db_dbm"]
+        results.append((f"op1db_{path}_dbm {value:.3f} dBm is {value - expected:+.3f} dB from {expected:.3f} dBm by hand, "
+                        f"limit {COMPRESSION_TOLERANCE_DB:g} dB", within_db(value, expected, COMPRESSION_TOLERANCE_DB)))
+        value, current_ma = compression[f"idd_q_{path}_ma"], hands[path]["current_ma"]
+        offset = 100 * (value / current_ma - 1)
+        results.append((f"idd_q_{path}_ma {value:.4g} mA is {offset:+.2f} % from {current_ma:.4g} mA by hand, "
+                        f"limit {100 * CURRENT_TOLERANCE:g} %", within_ratio(value, current_ma)))
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Compare the driver pair's gain, compression and current with hand values.")
+    parser.add_argument("--ac", default=str(SIGNOFF / "ac" / "tt" / "run.log"), help="tt output of benches/ac.sp")
+    parser.add_argument("--compression", default=str(SIGNOFF / "compression" / "tt" / "run.log"),
+                        help="tt output of benches/compression.sp")
+    parser.add_argument("--params", default=str(PARAMS), help="params file (default design/params.tcl)")
+    options = parser.parse_args(argv)
+
+    try:
+        ac = read_bench(options.ac, [name for path in PATHS for name in ac_names(path)])
+        compression = read_bench(options.compression, [name for path in PATHS for name in compression_names(path)])
+        bias = read_bias(options.params)
+        report(f"IREF {1e6 * bias['iref']:g} uA, bias branches draw {bias_branches(bias):.4g} times IREF from VDD")
+
+        hands, curves = {}, {}
+        for path in PATHS:
+            sizes = read_sizes(options.params, path)
+            report(f"path {path}: {sizes['fingers']} input fingers per side of w {sizes['w_input']:g} um l {sizes['l_input']:g} um, "
+                   f"cascode w {sizes['w_cascode']:g} um l {sizes['l_cascode']:g} um at {sizes['vcg']:g} V")
+
+            # Sweep each distinct finger once
+            shape = tuple(sizes[name] for name in ("w_input", "l_input", "w_cascode", "l_cascode", "vcg"))
+            if shape not in curves:
+                curves[shape] = finger_curve(sizes)
+            hands[path] = hand_path(curves[shape], sizes["fingers"], ac[f"feed_{path}_ma"], compression[f"feed_q_{path}_ma"])
+            hands[path]["current_ma"] = hand_current_ma(bias, sizes["fingers"])
+            report(f"path {path}: mirror ratio {mirror_ratio(bias, sizes['fingers']):.4g} per side, "
+                   f"{hands[path]['current_ma']:.4g} mA quiescent by hand")
+            report(f"path {path}: gm {hands[path]['gm_ms']:.4g} mS per side at {ac[f'feed_{path}_ma'] / 2:.4g} mA, "
+                   f"1 dB at {hands[path]['drive_1db_v']:.4g} V peak differential drive")
+    except CheckError as error:
+        report(f"FAIL: {error}")
+        return 1
+
+    passed = True
+    for text, agrees in compare(ac, compression, hands):
+        passed &= agrees
+        report(f"{text}: " + ("agrees" if agrees else "disagrees"))
+    report("PASS" if passed else "FAIL")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

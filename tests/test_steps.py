@@ -1,0 +1,280 @@
+# Step reader tests
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+BENCH = ROOT / "benches" / "compression.sp"
+READER = ROOT / "benches" / "step_measures.inc"
+LADDER = CASES / "steps_ladder.inc"
+
+# Same options as the sign-off runs, so the reader meets the same control language
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
+FOURIER_LINE = re.compile(rf"^\s*1\s+({NUMBER})\s+({NUMBER})\s")
+LADDER_PARAMS = ("f0", "lead_cycles", "hold_cycles", "read_cycles", "samples_per_cycle", "step_db", "drive0", "load_ohm")
+
+# Tank of steps_ladder.inc, and the load that the reader takes for the power
+TANK_OHM = 100.0
+LOAD_OHM = 100.0
+
+
+def run_case(name, tmp_path):
+    print(f"running ngspice on {name}")
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    done = subprocess.run(["ngspice", "-b", str(CASES / name)], cwd=tmp_path, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    log = done.stdout + done.stderr
+    (tmp_path / f"{Path(name).stem}.log").write_text(log)
+    assert done.returncode == 0, f"ngspice exited with {done.returncode}:\n{log[-2000:]}"
+    assert "fatal" not in log.lower(), log[-2000:]
+    return log
+
+
+def values(log):
+    """Every 'name = number' line of a log, in order, by name."""
+    found = {}
+    for line in log.splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            found.setdefault(match[1].lower(), []).append(float(match[2]))
+    return found
+
+
+def errors(log):
+    return [line.strip() for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+
+
+def params(text):
+    """The .param assignments of a deck, continuation lines joined."""
+    found = {}
+    for line in text.replace("\n+", " ").splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[6:]):
+                found[name.lower()] = value
+    return found
+
+
+def drive_expression(text):
+    card = next(line for line in text.replace("\n+", " ").splitlines() if line.upper().startswith("BDRIVE"))
+    return re.sub(r"\s+", " ", card.split("=", 1)[1]).strip()
+
+
+def fundamental(amplitude, gm, saturation, points=4096):
+    """Fundamental of gm * saturation * tanh(amplitude * sin / saturation)."""
+    total = 0.0
+    for index in range(points):
+        angle = 2 * math.pi * index / points
+        total += saturation * math.tanh(amplitude * math.sin(angle) / saturation) * math.sin(angle)
+    return gm * 2 * total / points
+
+
+def expected_one_db(drive0, gm, saturation):
+    """Output power in dBm where the gain falls 1 dB below its value at drive0."""
+    reference = fundamental(drive0, gm, saturation) / drive0
+
+    def drop(amplitude):
+        return 20 * math.log10(reference * amplitude / fundamental(amplitude, gm, saturation))
+
+    low, high = drive0, 100 * drive0
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if drop(middle) < 1 else (low, middle)
+    output = TANK_OHM * fundamental(low, gm, saturation)
+    return 10 * math.log10(output ** 2 / (2 * LOAD_OHM) / 1e-3), low
+
+
+# Steps of one transient read apart
+
+def test_doubling_sine_reads_both_steps(tmp_path):
+    log = run_case("steps_doubling.sp", tmp_path)
+    found = values(log)
+    print(f"steps read {found['first_out'][0]:.5f} and {found['second_out'][0]:.5f}")
+    assert found["first_out"][0] == pytest.approx(1.0, rel=1e-3)
+    assert found["second_out"][0] == pytest.approx(2.0, rel=1e-3)
+    assert found["first_in"][0] == pytest.approx(1.0, rel=1e-3)
+    assert found["second_in"][0] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_fourier_reads_only_the_last_step(tmp_path):
+    log = run_case("steps_doubling.sp", tmp_path)
+    after = log.split("Fourier analysis for v(out)", 1)
+    assert len(after) == 2, "ngspice printed no Fourier analysis"
+    magnitude = next(float(match[2]) for match in map(FOURIER_LINE.match, after[1].splitlines()) if match)
+    print(f"fourier reads {magnitude:.5f} for the whole run")
+    assert magnitude == pytest.approx(2.0, rel=1e-2)
+
+
+def test_ladder_reads_every_step(tmp_path):
+    log = run_case("steps_ladder.sp", tmp_path)
+    settings = params(LADDER.read_text()) | params((CASES / "steps_ladder.sp").read_text())
+    drive0, step_db = float(settings["drive0"]), float(settings["step_db"])
+    gm, saturation, steps = float(settings["gm"]), float(settings["saturation"]), int(settings["steps"])
+    found = values(log)
+    assert len(found["step_in"]) == steps and len(found["step_out"]) == steps
+
+    # Hold each step's gain against the first step's, as the reader does, up to 3 dB past the 1 dB point.
+    # The tank has not quite settled in a short hold, which shows more in the steps that rise least.
+    last = math.ceil(20 * math.log10(expected_one_db(drive0, gm, saturation)[1] / drive0) / step_db) + 3 / step_db
+    first_gain = found["step_out"][0] / found["step_in"][0] / (fundamental(drive0, gm, saturation) / drive0)
+    for index, (read_in, read_out) in enumerate(zip(found["step_in"], found["step_out"])):
+        drive = drive0 * 10 ** (index * step_db / 20)
+        assert read_in == pytest.approx(drive, rel=2e-3), f"step {index} input"
+        gain = read_out / read_in / (fundamental(drive, gm, saturation) / drive)
+        if index <= last:
+            assert 20 * math.log10(gain / first_gain) == pytest.approx(0, abs=0.08), f"step {index} gain"
+    print(f"{steps} steps read, the last at {found['step_in'][-1]:.4f} V in and {found['step_out'][-1]:.4f} V out")
+
+
+def test_ladder_finds_the_one_db_point(tmp_path):
+    log = run_case("steps_ladder.sp", tmp_path)
+    settings = params(LADDER.read_text()) | params((CASES / "steps_ladder.sp").read_text())
+    power, drive = expected_one_db(float(settings["drive0"]), float(settings["gm"]), float(settings["saturation"]))
+    found = values(log)
+    print(f"op1db {found['op1db_dbm'][0]:.3f} dBm, expected {power:.3f} dBm")
+    assert not errors(log)
+    assert found["op1db_dbm"] == [pytest.approx(power, abs=0.1)]
+    assert found["vin_1db_v"] == [pytest.approx(drive, rel=0.02)]
+
+
+# Ladders that must fail
+
+def test_ladder_that_never_compresses_fails(tmp_path):
+    log = run_case("steps_linear.sp", tmp_path)
+    print("\n".join(errors(log)))
+    assert "op1db_dbm" not in values(log)
+    assert any("no step of path a falls 1 dB below" in line for line in errors(log))
+
+
+def test_ladder_that_stops_short_fails(tmp_path):
+    log = run_case("steps_short.sp", tmp_path)
+    print("\n".join(errors(log)))
+    assert any("ends before 3 dB past its 1 dB step" in line for line in errors(log))
+
+
+# The bench uses the reader and the ladder that these cases test
+
+def test_bench_shares_the_ladder():
+    bench, ladder = BENCH.read_text(), LADDER.read_text()
+    assert re.search(r"(?m)^\s*\.include\s+step_measures\.inc\s*$", bench)
+    assert READER.is_file()
+    bench_params, ladder_params = params(bench), params(ladder)
+    for name in LADDER_PARAMS:
+        assert bench_params[name] == ladder_params[name], f"{name} differs"
+    assert drive_expression(bench) == drive_expression(ladder)
+    assert float(bench_params["lead_cycles"]) == 18
+
+
+# The bench probes every device of the block
+
+NETLIST = ROOT / "build" / "schematic" / "driver_pair.spice"
+THIN = {"sky130_fd_pr__nfet_01v8"}
+THICK = {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"}
+OPENERS = ("foreach", "while", "if", "repeat", "dowhile")
+PROBE = re.compile(r"let probe = abs\(v\(([^)]+)\)(?: - v\(([^)]+)\))?\)")
+
+
+def logical_lines(text):
+    return [line.strip() for line in text.replace("\n+", " ").splitlines() if line.strip() and not line.startswith("*")]
+
+
+def subcircuits(text):
+    """{name: (ports, body lines)} of a netlist."""
+    found, current = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            found[current] = ([word.lower() for word in words[2:]], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current:
+            found[current][1].append(words)
+    return found
+
+
+def devices(cells, cell, prefix, nodes):
+    """Kit MOS devices below a cell as (model, drain, gate, source), with the bench's node names."""
+    ports, body = cells[cell]
+
+    def node(net):
+        net = net.lower()
+        return nodes[net] if net in nodes else f"{prefix}.{net}"
+
+    found = []
+    for words in body:
+        if not words[0].lower().startswith("x"):
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        name = positional[-1].lower()
+        if name in THIN | THICK:
+            found.append((name, *map(node, positional[:3])))
+        elif name in cells:
+            inner = dict(zip(cells[name][0], map(node, positional[:-1])))
+            found += devices(cells, name, f"{prefix}.{words[0].lower()}", inner)
+    return found
+
+
+def probed_pairs(deck):
+    """{'thin': pairs, 'thick': pairs} that the deck's probe lines cover, each pair a frozenset of nodes."""
+    control = logical_lines(deck.split(".control", 1)[1].split(".endc", 1)[0])
+    covered = {"thin": set(), "thick": set()}
+
+    def walk(lines, values):
+        index, pending = 0, []
+        while index < len(lines):
+            line = lines[index]
+            words = line.split()
+            if words[0] in OPENERS:
+                depth, body = 1, []
+                while depth:
+                    index += 1
+                    inner = lines[index].split()[0]
+                    depth += (inner in OPENERS) - (inner == "end")
+                    if depth:
+                        body.append(lines[index])
+                for item in words[2:] if words[0] == "foreach" else [None]:
+                    walk(body, values | {words[1]: item} if item else values)
+            else:
+                for variable, value in values.items():
+                    line = line.replace(f"${variable}", value)
+                probe = PROBE.fullmatch(line)
+                if probe:
+                    pending = [frozenset({probe[1], probe[2] or "0"})]
+                kind = re.match(r"let (thin|thick) = \(", line)
+                if kind:
+                    covered[kind[1]].update(pending)
+            index += 1
+
+    walk(control, {})
+    return covered
+
+
+def test_bench_probes_every_device():
+    assert NETLIST.is_file(), f"no block netlist at {NETLIST}; run make build"
+    bench = BENCH.read_text()
+    cells = subcircuits(NETLIST.read_text())
+    dut = next(line.split() for line in logical_lines(bench) if line.lower().startswith("xdut"))
+    ports = dict(zip(cells["driver_pair"][0], ["0" if word == "0" else word.lower() for word in dut[1:-1]]))
+    found = devices(cells, "driver_pair", "xdut", ports)
+    needed = {"thin": set(), "thick": set()}
+    for model, drain, gate, source in found:
+        if model in THIN:
+            needed["thin"] |= {frozenset(pair) for pair in ((gate, source), (drain, source), (gate, drain)) if pair[0] != pair[1]}
+        elif gate != source:
+            needed["thick"].add(frozenset((gate, source)))
+    covered = probed_pairs(bench)
+    print(f"{len(found)} devices need {len(needed['thin'])} thin and {len(needed['thick'])} thick probes")
+    for kind in ("thin", "thick"):
+        missing = sorted(" to ".join(sorted(pair)) for pair in needed[kind] - covered[kind])
+        assert not missing, f"{kind}-oxide voltages not probed: {', '.join(missing)}"
+        stale = sorted(" to ".join(sorted(pair)) for pair in covered[kind] - needed[kind])
+        assert not stale, f"{kind}-oxide probes that match no device: {', '.join(stale)}"
