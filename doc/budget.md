@@ -34,3 +34,4 @@ Each row is one timed run of `taskset -c 0,1 bash .ci/run` on a clean clone with
 | Library core and segment array | 47 s | build of 8 cells, 91 tests, DRC, LVS and extraction of 7 cells, `segment_ratio` at 3 corners, hand check, `driver_pair` open |
 | Rest of the library and its benches | 81 s | build of 24 cells, 414 tests, layout check of 42 entries, DRC, LVS and extraction of 17 cells, `segment_ratio`, `mirror_ratio` and `shield_coupling` at 3 corners, 20 mismatch samples of `mirror_ratio` at tt, three hand checks, `driver_pair` open |
 | Sizing and block schematic | 102 s | as above with the sized segment array (56 input fingers a side), 434 tests including the sizing tests; no driver pair bench runs yet |
+| First driver pair benches | 127 s | as above, 490 tests, and `ac` and `isolation` on the block schematic at 3 corners; `compression` (about 4 min a corner on the schematic, measured on 8 cores) is not in CI yet |
