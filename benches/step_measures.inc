@@ -30,32 +30,15 @@ end
 let step_1db = -1
 let ladder_ok = 0
 if window_ok > 0
-  * Mix both signals down at f0
-  let period = 1 / f0
-  let out_cos = vout * cos(2 * pi * f0 * time)
-  let out_sin = vout * sin(2 * pi * f0 * time)
-  let in_cos = vin * cos(2 * pi * f0 * time)
-  let in_sin = vin * sin(2 * pi * f0 * time)
-
   * Read each step over its last whole cycles
-  let amp_out = vector(steps)
-  let amp_in = vector(steps)
-  let window_start = vector(steps)
+  let windows = steps
   let window_end = vector(steps)
   let index = 0
   while index < steps
-    let stop_time = period * (lead_cycles + (index + 1) * hold_cycles)
-    let start_time = stop_time - period * read_cycles
-    meas tran step_out_cos integ out_cos from=$&start_time to=$&stop_time
-    meas tran step_out_sin integ out_sin from=$&start_time to=$&stop_time
-    meas tran step_in_cos integ in_cos from=$&start_time to=$&stop_time
-    meas tran step_in_sin integ in_sin from=$&start_time to=$&stop_time
-    let amp_out[index] = 2 * sqrt(step_out_cos^2 + step_out_sin^2) / (stop_time - start_time)
-    let amp_in[index] = 2 * sqrt(step_in_cos^2 + step_in_sin^2) / (stop_time - start_time)
-    let window_start[index] = start_time
-    let window_end[index] = stop_time
+    let window_end[index] = (lead_cycles + (index + 1) * hold_cycles) / f0
     let index = index + 1
   end
+  .include window_reads.inc
 
   * Take each step's output power
   let pout_dbm = 10 * log10(amp_out^2 / (2 * load_ohm) / 1e-3)

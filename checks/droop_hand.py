@@ -15,7 +15,7 @@ from bench_log import NUMBER, CheckError
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "design" / "params.tcl"
-BENCH = ROOT / "build" / "signoff" / "driver_pair" / "spec" / "code_step" / "tt" / "run.log"
+BENCH = ROOT / "build" / "signoff" / "driver_pair" / "spec" / "modes" / "tt" / "run.log"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "continuous")
 MIM_MODEL = "models_capacitors.spice"
 MIM_PARAMETERS = "parameters_cap_nom.spice"
@@ -127,8 +127,8 @@ def hand_droop(design):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Compare the code step bench's VCG droop with charge sharing by hand.")
-    parser.add_argument("bench_output", nargs="?", default=str(BENCH), help="tt output of benches/code_step.sp")
+    parser = argparse.ArgumentParser(description="Compare the VCG droop of a code change from 3 to 4 with charge sharing by hand.")
+    parser.add_argument("bench_output", nargs="?", default=str(BENCH), help="tt output of benches/modes.sp or benches/code_step.sp")
     parser.add_argument("--params", default=str(PARAMS), help="params file (default design/params.tcl)")
     parser.add_argument("--kit", default=str(KIT), help="folder of the kit's combined continuous models")
     options = parser.parse_args(argv)

@@ -21,7 +21,15 @@ SIGNOFF = ROOT / "build" / "signoff" / "driver_pair" / "spec"
 
 PATHS = ("a", "b")
 CORNERS = ("tt", "ss", "ff")
+
+# Segment weights in bit order. Bit 0 of a decoder code enables weight 1, bit 1
+# weight 2 and bit 2 weight 4.
 WEIGHTS = ("1", "2", "4")
+ALL_ON_CODE = 7
+
+# Code 3 enables weights 1 and 2. A reversed bit order would enable weights 4 and 2,
+# twice the fingers and 6 dB more gain, which the gain band below catches.
+MODE_CODE = 3
 FINGERS_PER_UNIT = 2
 VDD_TT = 3.3
 GAIN_LOAD_OHM = 200.0
@@ -105,6 +113,10 @@ def read_bench(path, names):
     return values
 
 
+def mode_names(path):
+    return (f"gain_{path}_code{MODE_CODE}_db",)
+
+
 def ac_names(path):
     return (f"gain_{path}_db", f"phase_{path}_deg", f"feed_{path}_ma")
 
@@ -124,15 +136,37 @@ def read_sizes(params_path, path):
         named = hand.entry(text, (entry, role, "device"), where).strip()
         if named != device:
             raise CheckError(f"{where}: {entry} {role} device is '{named}', the finger deck models {device}")
-    units = sum(whole(text, (entry, "segments", weight), where) for weight in WEIGHTS)
+    units = read_units(text, entry, where)
     return {
         "w_input": hand.positive(text, (entry, "input", "w"), where),
         "l_input": hand.positive(text, (entry, "input", "l"), where),
         "w_cascode": hand.positive(text, (entry, "cascode", "w"), where),
         "l_cascode": hand.positive(text, (entry, "cascode", "l"), where),
         "vcg": hand.positive(text, ("bias", "vcg"), where),
-        "fingers": FINGERS_PER_UNIT * units,
+        "units": units,
+        "fingers": code_fingers(units, ALL_ON_CODE),
     }
+
+
+def read_units(text, entry, where):
+    """Units per side of each segment weight of a path, which must hold exactly the weights 1, 2 and 4."""
+    words = hand.tcl_words(hand.entry(text, (entry, "segments"), where), where)
+    if len(words) % 2:
+        raise CheckError(f"{where}: params {entry}/segments is not a dict")
+    weights = words[::2]
+    if sorted(weights) != sorted(WEIGHTS):
+        raise CheckError(f"{where}: {entry} segments hold the weights {' '.join(weights) or 'none'}, "
+                         f"not exactly {' '.join(WEIGHTS)}")
+    return {weight: whole(text, (entry, "segments", weight), where) for weight in WEIGHTS}
+
+
+def enabled_weights(code):
+    return [weight for bit, weight in enumerate(WEIGHTS) if code >> bit & 1]
+
+
+def code_fingers(units, code):
+    """Input fingers per side that a decoder code enables."""
+    return FINGERS_PER_UNIT * sum(units[weight] for weight in enabled_weights(code))
 
 
 def whole(text, keys, where):
@@ -292,13 +326,33 @@ def drain_current(curve, fingers, gate, drive, points=256):
     return total / points
 
 
+def finger_gm(curve, fingers, finger_a):
+    """Transconductance, S, of fingers that each carry finger_a, from the finger curve's slope at their gate."""
+    gate = quiescent_gate(curve, finger_a)
+    step = 0.005
+    return fingers * (current_at(curve, gate + step) - current_at(curve, gate - step)) / (2 * step)
+
+
+def load_gain_db(gm):
+    """Differential gain of a pair of transconductance gm into the gain load."""
+    return 20 * math.log10(gm * GAIN_LOAD_OHM / 2)
+
+
+def hand_code(curve, fingers, enabled, feed_ma):
+    """Hand gm and gain of the fingers that a code enables, out of fingers that share the ac bench's feed.
+
+    The input fingers all take VB from the replica, so an enabled finger carries the
+    same current at any code and a disabled one carries none.
+    """
+    gm = finger_gm(curve, enabled, feed_ma / 1000 / 2 / fingers)
+    return {"gm_ms": 1000 * gm, "gain_db": load_gain_db(gm)}
+
+
 def hand_path(curve, fingers, feed_ma, feed_q_ma):
     """Hand gain from gm at the ac bench's current, and the 1 dB point at the compression bench's current."""
     # Find gm of the enabled fingers at the ac bench's drain current
-    gate = quiescent_gate(curve, feed_ma / 1000 / 2 / fingers)
-    step = 0.005
-    gm = fingers * (current_at(curve, gate + step) - current_at(curve, gate - step)) / (2 * step)
-    gain_db = 20 * math.log10(gm * GAIN_LOAD_OHM / 2)
+    gm = finger_gm(curve, fingers, feed_ma / 1000 / 2 / fingers)
+    gain_db = load_gain_db(gm)
 
     # Raise the drive in 0.25 dB steps until the gain falls 1 dB, then bisect
     gate = quiescent_gate(curve, feed_q_ma / 1000 / 2 / fingers)
@@ -347,14 +401,19 @@ def within_ratio(measured, expected, tolerance=CURRENT_TOLERANCE):
     return abs(measured - expected) <= tolerance * abs(expected)
 
 
-def compare(ac, compression, hands, stress):
+def compare_gain(name, value, expected):
+    """A bench gain against its hand value, as (text, agrees)."""
+    return (f"{name} {value:.3f} dB is {value - expected:+.3f} dB from {expected:.3f} dB by hand, "
+            f"limits -{GAIN_BELOW_DB:g} and +{GAIN_ABOVE_DB:g} dB", -GAIN_BELOW_DB <= value - expected <= GAIN_ABOVE_DB)
+
+
+def compare(ac, compression, modes, hands, stress):
     """Each comparison as (text, agrees)."""
     results = []
     for path in PATHS:
-        value, expected = ac[f"gain_{path}_db"], hands[path]["gain_db"]
-        results.append((f"gain_{path}_db {value:.3f} dB is {value - expected:+.3f} dB from {expected:.3f} dB by hand, "
-                        f"limits -{GAIN_BELOW_DB:g} and +{GAIN_ABOVE_DB:g} dB",
-                        -GAIN_BELOW_DB <= value - expected <= GAIN_ABOVE_DB))
+        results.append(compare_gain(f"gain_{path}_db", ac[f"gain_{path}_db"], hands[path]["gain_db"]))
+        name = f"gain_{path}_code{MODE_CODE}_db"
+        results.append(compare_gain(name, modes[name], hands[path]["mode_gain_db"]))
         offset = phase_offset(ac[f"phase_{path}_deg"])
         results.append((f"phase_{path}_deg {ac[f'phase_{path}_deg']:.2f} deg is {offset:+.2f} deg from an inverting stage, "
                         f"limit {PHASE_TOLERANCE_DEG:g} deg", abs(offset) <= PHASE_TOLERANCE_DEG))
@@ -384,6 +443,7 @@ def main(argv=None):
     parser.add_argument("--ac", default=str(SIGNOFF / "ac" / "tt" / "run.log"), help="tt output of benches/ac.sp")
     parser.add_argument("--compression", default=str(SIGNOFF / "compression" / "tt" / "run.log"),
                         help="tt output of benches/compression.sp")
+    parser.add_argument("--modes", default=str(SIGNOFF / "modes" / "tt" / "run.log"), help="tt output of benches/modes.sp")
     parser.add_argument("--params", default=str(PARAMS), help="params file (default design/params.tcl)")
     parser.add_argument("--ac-corners", default=str(SIGNOFF / "ac" / "{corner}" / "run.log"),
                         help="output of benches/ac.sp at each corner, with {corner} in the path")
@@ -393,6 +453,7 @@ def main(argv=None):
         ac = read_bench(options.ac, [name for path in PATHS for name in ac_names(path)])
         compression = read_bench(options.compression,
                                  [name for path in PATHS for name in compression_names(path)] + list(STRESS_NAMES))
+        modes = read_bench(options.modes, [name for path in PATHS for name in mode_names(path)])
         feeds = read_corners(options.ac_corners)
         bias = read_bias(options.params)
         report(f"IREF {1e6 * bias['iref']:g} uA, bias branches draw {bias_branches(bias):.4g} times IREF from VDD")
@@ -408,6 +469,9 @@ def main(argv=None):
             if shape not in curves:
                 curves[shape] = finger_curve(sizes)
             hands[path] = hand_path(curves[shape], sizes["fingers"], ac[f"feed_{path}_ma"], compression[f"feed_q_{path}_ma"])
+            enabled = code_fingers(sizes["units"], MODE_CODE)
+            mode = hand_code(curves[shape], sizes["fingers"], enabled, ac[f"feed_{path}_ma"])
+            hands[path]["mode_gain_db"] = mode["gain_db"]
             hands[path]["current_ma"] = hand_current_ma(bias, sizes["fingers"])
             hands[path]["side_ma"] = hand_side_ma(bias, sizes["fingers"])
             hands[path]["idd_1db_ma"] = hands[path]["feed_1db_ma"] + bias_share_ma(bias)
@@ -415,6 +479,8 @@ def main(argv=None):
                    f"{hands[path]['side_ma']:.4g} mA a side and {hands[path]['current_ma']:.4g} mA quiescent by hand")
             report(f"path {path}: gm {hands[path]['gm_ms']:.4g} mS per side at {ac[f'feed_{path}_ma'] / 2:.4g} mA, "
                    f"1 dB at {hands[path]['drive_1db_v']:.4g} V peak differential drive")
+            report(f"path {path}: code {MODE_CODE} enables weights {' and '.join(enabled_weights(MODE_CODE))}, "
+                   f"{enabled} of {sizes['fingers']} input fingers per side, gm {mode['gm_ms']:.4g} mS")
         stress = hand_stress(bias, [hands[path]["drive_1db_v"] for path in PATHS])
         report(f"stress: VB {bias['vb']:g} V, so an input gate peaks at {stress['vmax_thin_v']:.4g} V "
                f"{LADDER_PAST_DB:g} dB past the 1 dB drive")
@@ -424,7 +490,7 @@ def main(argv=None):
 
     passed = True
     sides, furthest = compare_sides(feeds, {path: hands[path]["side_ma"] for path in PATHS})
-    for text, agrees in compare(ac, compression, hands, stress) + sides:
+    for text, agrees in compare(ac, compression, modes, hands, stress) + sides:
         passed &= agrees
         report(f"{text}: " + ("agrees" if agrees else "disagrees"))
     report(furthest)

@@ -3,7 +3,7 @@ Design review
 
 The plan of the driver pair was read once before any part was built, by three readers who each hunted one kind of failure: ordinary operation (R), limits and mode changes (L), and budgets (B). Each finding was fixed in the plan without easing a requirement or a limit. The table keeps one row per finding, the test or run that must show the fix, and where that stands today. A row is closed only when its test or run has passed in CI.
 
-Unless a row names another run, its figures come from ``signoff run signoff/driver_pair.toml`` on the block's schematic and the hand checks after it, as ``make signoff`` ran them at the milestone "Cascoded bias and native VCG followers" of ``doc/budget.md``. Runs marked outside CI were single ``signoff sim`` runs of the same design.
+Unless a row names another run, its figures come from ``signoff run signoff/driver_pair.toml`` on the block's schematic and the hand checks after it, as ``make signoff`` ran them at the milestone "Cascoded bias and native VCG followers" of ``doc/budget.md``. Rows L1, B2, B3, N6 and P9 come from the milestone "Mode decoder and modes bench". Runs marked outside CI were single ``signoff sim`` runs of the same design.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ Unless a row names another run, its figures come from ``signoff run signoff/driv
    * - L1
      - A code change starves the path that did not change
      - The switch_dip row at tt, ss and ff.
-     - Open. VCASC drives gates only, and the enable drivers run from the VCG rail, a thick-oxide follower from VDD with an 81.8 pF reservoir. The switch_dip row is in ``driver_pair.toml`` and pending, because there is no modes bench and no mode decoder yet.
+     - Met on the schematic, open until the extracted block passes. VCASC drives gates only, and the enable drivers run from the VCG rail, native followers from VDD with a 100 pF reservoir. The modes bench switches path B from code 0 to 7 while path A holds code 7 and reads path A's gain 42 to 46 cycles after the edge against its gain at code 7 with both paths on. switch_dip_db is 0.075, 0.090 and 0.067 dB at tt, ss and ff (row switch_dip, 0.2 dB or less).
    * - L2
      - The halved-segment fault does not reach the extracted netlist
      - As R1.
@@ -60,11 +60,11 @@ Unless a row names another run, its figures come from ``signoff run signoff/driv
    * - B2
      - The modes transient overruns
      - The modes bench time per run in ``doc/budget.md``, and the swapped-enable fault caught by the ten windows.
-     - Open. There is no modes bench, no mode decoder and no swapped-enable fault entry.
+     - Shown on the schematic, over its estimate. The CI form of the modes bench has eleven windows of 47 carrier cycles (517 cycles at 20 samples a cycle) and takes about 7 min a run on one core, against the 3 min that the budget allowed, because the code edges add about 6,500 time points. The swapped-enable fault (``tests/faults/swapped_enables.patch``) rebuilds the decoder with ``make decoder`` and is caught by spec:decoder_map in ``signoff run``, and the Icarus testbench fails on the same patch in ``tests/test_decoder.py``.
    * - B3
      - VCASC collapses on a code change
      - A transient of a code change from 3 to 4 with both paths on, VCASC droop under 0.1 V at ss.
-     - Shown on the schematic. VCASC drives gates only, and the VCG rail takes the CG charge. The ``code_step`` bench switches both paths from code 3 to 4 and reads a VCG droop of 71.5 to 72.5 mV at tt, ss and ff with the 100 pF reservoir of the native followers (row vcg_droop, 0.1 V or less). ``checks/droop_hand.py`` compares it with charge sharing between the reservoir and the two weight-4 lines and passes. Extraction will add CG line capacitance.
+     - Shown on the schematic. VCASC drives gates only, and the VCG rail takes the CG charge. The modes bench reads the VCG droop of the change from code 3 to 4 with both paths on as 66.9, 66.0 and 68.4 mV at tt, ss and ff (row vcg_droop, 0.1 V or less), and ``checks/droop_hand.py`` holds the tt value to charge sharing between the reservoir and the two weight-4 lines (0.948 of the hand value). ``code_step``, which starts from a settled code 3, read 71.5 to 72.5 mV before it left CI, because in the modes bench the rail has not recovered from the earlier changes and the followers already source more. Extraction will add CG line capacitance.
    * - B4
      - The supply-current row reads the wrong current
      - As R2.
@@ -176,7 +176,7 @@ The bias was changed for S1, S4 and S5 (``doc/bias.md``). Two readers who had no
    * - P9
      - The regulator cannot sink current
      - The modes bench, path B from code 7 to 0.
-     - Open for the follower too, which cannot sink either. There is no modes bench yet.
+     - Met for the follower on the schematic. The modes bench turns path A off alone (window 8) and path B off while path A turns on (window 9), and VCG never rises more than 0.1 mV above its settled value at tt, ss and ff (``vcg_rise_v``).
    * - P10
      - The bias's standing current is not budgeted
      - The supply-current rows.
@@ -204,7 +204,7 @@ The bias was changed for S1, S4 and S5 (``doc/bias.md``). Two readers who had no
    * - N6
      - VCG recovers slowly, which threatens switch_dip
      - The modes bench.
-     - Open. Recovery takes 113 to 235 carrier cycles in code_step. There is no modes bench yet.
+     - Met on the schematic. VCG sags up to 104 mV below its settled value across the modes windows (ss) and recovers over about 100 cycles, and path A's gain follows it. In a 63-cycle diagnostic run outside CI, path A's gain dipped 0.14 dB 16 cycles after path B switched on, 0.09 dB after 30 and 0.02 to 0.05 dB after 62. With a CG settling bound of 12 cycles switch_dip read 0.13 to 0.14 dB, so the bound is 24 cycles, which gives 0.067 to 0.090 dB.
    * - N7
      - VCG less VCASC is systematic, not matching
      - The operating point at tt with 3.3 V and 3.6 V.

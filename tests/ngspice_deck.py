@@ -38,3 +38,21 @@ def values(log):
 
 def errors(log):
     return [line.strip() for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+
+
+def deck_params(text):
+    """The .param assignments of a deck as written, braced expressions whole, continuation lines joined."""
+    found = {}
+    for line in text.replace("\n+", " ").splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
+                found[name.lower()] = value
+    return found
+
+
+def deck_values(text):
+    """The .param values of a deck, each expression worked out from the ones before it."""
+    found = {}
+    for name, value in deck_params(text).items():
+        found[name] = float(eval(value.strip("{}"), {"__builtins__": {}}, dict(found)))
+    return found

@@ -5,7 +5,7 @@ import shutil
 from pathlib import Path
 
 import pytest
-from ngspice_deck import errors, run_deck, values
+from ngspice_deck import deck_params as params, errors, run_deck, values
 
 from conftest import load_check
 
@@ -46,16 +46,6 @@ def fails(capsys, ladder, hold, reason):
     assert "FAIL" in output.rstrip().splitlines()[-1], output
     assert reason in output, f"no '{reason}' in:\n{output}"
     return output
-
-
-def params(text):
-    """The .param assignments of a deck without spaces in their values, continuation lines joined."""
-    found = {}
-    for line in text.replace("\n+", " ").splitlines():
-        if line.lower().startswith(".param"):
-            for name, value in re.findall(r"(\w+)\s*=\s*([^\s{]\S*)", line[6:]):
-                found[name.lower()] = value
-    return found
 
 
 # Agreement within the limits

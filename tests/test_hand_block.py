@@ -14,6 +14,7 @@ AC_GOOD = CASES / "hand_block_ac_good.txt"
 COMPRESSION_GOOD = CASES / "hand_block_compression_good.txt"
 PARAMS = CASES / "hand_block_params.tcl"
 CORNERS_GOOD = CASES / "hand_block_quiescent_good_{corner}.txt"
+MODES_GOOD = CASES / "hand_block_modes_good.txt"
 
 hand_block = load_check("hand_block")
 
@@ -25,7 +26,13 @@ BIAS_SHARE_MA = 0.3125
 HAND_IDD_1DB_MA = 20.3125
 HAND_THIN_V = 1.114633
 
+# The fixed finger carries 1.25 mA/V above 0.5 V, so the 24 fingers of code 3 have
+# a gm of 30 mS and a gain of 20 log10(3) into 200 ohm differential
+FIXED_SLOPE = 1.25e-3
+HAND_CODE3_DB = 9.542425
+
 # Hand values of the case params against the kit models at the case logs' feed of 15.52 mA
+KIT_CODE3_DB = 9.68077
 KIT_HAND = {"gm_ms": 71.124, "gain_db": 17.0403, "op1db_dbm": 11.8167, "drive_1db_v": 0.54999, "feed_1db_ma": 25.5815,
             "drain_eff_pct": 17.998}
 
@@ -38,8 +45,9 @@ def disagreeing(output):
     return sorted(line.split()[1] for line in output.splitlines() if line.endswith("disagrees"))
 
 
-def run(capsys, ac=AC_GOOD, compression=COMPRESSION_GOOD, params=PARAMS, corners=CORNERS_GOOD):
-    arguments = ["--ac", str(ac), "--compression", str(compression), "--params", str(params), "--ac-corners", str(corners)]
+def run(capsys, ac=AC_GOOD, compression=COMPRESSION_GOOD, params=PARAMS, corners=CORNERS_GOOD, modes=MODES_GOOD):
+    arguments = ["--ac", str(ac), "--compression", str(compression), "--params", str(params), "--ac-corners", str(corners),
+                 "--modes", str(modes)]
     print(f"running hand_block.py {' '.join(arguments)}")
     status = hand_block.main(arguments)
     output = capsys.readouterr().out
@@ -62,10 +70,24 @@ def write_logs(tmp_path, ac=None, compression=None):
     return ac_log, compression_log
 
 
+def write_modes(tmp_path, modes=None):
+    """A modes bench log that agrees with the code 3 hand value of the fixed finger, with some figures replaced."""
+    values = {"gain_a_code3_db": HAND_CODE3_DB, "gain_b_code3_db": HAND_CODE3_DB} | (modes or {})
+    log = tmp_path / "modes.log"
+    log.write_text("".join(f"{name} = {value:.10e}\n" for name, value in values.items()))
+    return log
+
+
+def linear_finger(slope, threshold=0.5):
+    """A finger swept like the finger deck that carries slope times the gate voltage above threshold."""
+    gates = [index / 1000 for index in range(1801)]
+    return gates, [max(0.0, slope * (gate - threshold)) for gate in gates]
+
+
 @pytest.fixture
 def fixed_hand(monkeypatch):
     """Hand values of the finger that need no simulator."""
-    monkeypatch.setattr(hand_block, "finger_curve", lambda sizes: ([0.0, 1.0], [0.0, 1.0]))
+    monkeypatch.setattr(hand_block, "finger_curve", lambda sizes: linear_finger(FIXED_SLOPE))
     monkeypatch.setattr(hand_block, "hand_path", lambda curve, fingers, feed_ma, feed_q_ma: dict(HAND))
 
 
@@ -332,6 +354,149 @@ def test_side_current_needs_a_corner_in_the_path(capsys, fixed_hand):
     assert "holds no {corner}, so every corner would read one log" in output
 
 
+# Gain at code 3
+
+def test_reader_takes_the_code3_gains():
+    modes = hand_block.read_bench(MODES_GOOD, [name for path in "ab" for name in hand_block.mode_names(path)])
+    assert modes == {"gain_a_code3_db": pytest.approx(8.5812), "gain_b_code3_db": pytest.approx(8.5771)}
+
+
+def test_code3_fingers_of_the_case_params():
+    # Weight 1 holds 4 units and weight 2 holds 8, of 2 fingers each, out of 28 units
+    sizes = hand_block.read_sizes(PARAMS, "b")
+    assert sizes["units"] == {"1": 4, "2": 8, "4": 16}
+    assert sizes["fingers"] == 56
+    assert hand_block.enabled_weights(3) == ["1", "2"]
+    assert hand_block.code_fingers(sizes["units"], 3) == 24
+    assert hand_block.code_fingers(sizes["units"], 6) == 48
+    assert hand_block.code_fingers(sizes["units"], 7) == 56
+
+
+def test_code3_fingers_follow_the_weights():
+    # Unequal units in each weight, so a weight read in the wrong bit gives another count
+    units = {"1": 3, "2": 5, "4": 11}
+    assert [hand_block.code_fingers(units, code) for code in range(8)] == [0, 6, 10, 16, 22, 28, 32, 38]
+
+
+def test_code3_hand_gain_on_a_linear_finger():
+    # 24 fingers of 1.25 mS are 30 mS, and 30 mS into 100 ohm a side is 3, 9.5424 dB.
+    # The reversed bit order's 48 fingers give 6.02 dB more.
+    finger = linear_finger(FIXED_SLOPE)
+    values = hand_block.hand_code(finger, 56, 24, 13.0)
+    assert values["gm_ms"] == pytest.approx(30.0, rel=1e-9)
+    assert values["gain_db"] == pytest.approx(HAND_CODE3_DB, abs=1e-6)
+    assert hand_block.hand_code(finger, 56, 48, 13.0)["gain_db"] == pytest.approx(HAND_CODE3_DB + 6.0206, abs=1e-4)
+
+
+def test_code3_hand_gain_takes_the_finger_current_of_code_7():
+    # A square-law finger of 2.5 mA/V2 at 0.1 mA, the share of 11.2 mA over two sides of
+    # 56 fingers, has a gm of 1 mS. Sharing the feed over 24 fingers would give 1.53 mS.
+    gates = [index / 1000 for index in range(1801)]
+    finger = (gates, [2.5e-3 * max(0.0, gate - 0.5) ** 2 for gate in gates])
+    values = hand_block.hand_code(finger, 56, 24, 11.2)
+    assert values["gm_ms"] == pytest.approx(24.0, rel=1e-3)
+    assert values["gain_db"] == pytest.approx(20 * math.log10(2.4), abs=0.01)
+
+
+def test_command_reports_the_code3_fingers(capsys, tmp_path, fixed_hand):
+    ac_log, compression_log = write_logs(tmp_path)
+    status, output = run(capsys, ac_log, compression_log)
+    assert status == 0
+    for path in "ab":
+        assert f"hand_block: path {path}: code 3 enables weights 1 and 2, 24 of 56 input fingers per side, gm 30 mS" in output
+    assert "hand_block: gain_a_code3_db 8.581 dB is -0.961 dB from 9.542 dB by hand, limits -2.5 and +0.5 dB: agrees" in output
+    assert "hand_block: gain_b_code3_db 8.577 dB is -0.965 dB from 9.542 dB by hand, limits -2.5 and +0.5 dB: agrees" in output
+
+
+def test_command_takes_the_code3_current_from_the_ac_feed(capsys, tmp_path, monkeypatch):
+    # The square-law finger above, at an ac feed of 11.2 mA, puts code 3 at 7.604 dB by hand
+    gates = [index / 1000 for index in range(1801)]
+    monkeypatch.setattr(hand_block, "finger_curve", lambda sizes: (gates, [2.5e-3 * max(0.0, gate - 0.5) ** 2 for gate in gates]))
+    monkeypatch.setattr(hand_block, "hand_path", lambda curve, fingers, feed_ma, feed_q_ma: dict(HAND))
+    ac_log, compression_log = write_logs(tmp_path, {"feed_a_ma": 11.2, "feed_b_ma": 11.2})
+    modes_log = write_modes(tmp_path, {"gain_a_code3_db": 7.0, "gain_b_code3_db": 8.0})
+    status, output = run(capsys, ac_log, compression_log, modes=modes_log)
+    assert "hand_block: gain_a_code3_db 7.000 dB is -0.604 dB from 7.604 dB by hand" in output
+    assert "hand_block: gain_b_code3_db 8.000 dB is +0.396 dB from 7.604 dB by hand" in output
+    assert "gm 24 mS" in output
+    assert "gain_a_code3_db" not in disagreeing(output) and "gain_b_code3_db" not in disagreeing(output)
+
+
+# Code 3 at 9.542 dB by hand: +0.499 and -2.499 dB lie inside, +0.501 and -2.501 dB past
+@pytest.mark.parametrize("case, agrees, line", [
+    ("inside_high", True, "gain_a_code3_db 10.041 dB is +0.499 dB from 9.542 dB by hand, limits -2.5 and +0.5 dB: agrees"),
+    ("past_high", False, "gain_a_code3_db 10.043 dB is +0.501 dB from 9.542 dB by hand, limits -2.5 and +0.5 dB: disagrees"),
+    ("inside_low", True, "gain_a_code3_db 7.043 dB is -2.499 dB from 9.542 dB by hand, limits -2.5 and +0.5 dB: agrees"),
+    ("past_low", False, "gain_a_code3_db 7.041 dB is -2.501 dB from 9.542 dB by hand, limits -2.5 and +0.5 dB: disagrees"),
+])
+def test_code3_gain_at_the_tolerance(capsys, fixed_hand, case, agrees, line):
+    ac_log, compression_log = CASES / "hand_block_ac_inside_high.txt", CASES / "hand_block_compression_inside_high.txt"
+    status, output = run(capsys, ac_log, compression_log, modes=CASES / f"hand_block_modes_{case}.txt")
+    assert status == (0 if agrees else 1)
+    assert f"hand_block: {line}" in output
+    assert disagreeing(output) == ([] if agrees else ["gain_a_code3_db", "gain_b_code3_db"])
+
+
+# The reversed bit order enables twice the fingers, +6.02 dB, and a lost factor of 2 is -6.02 dB
+@pytest.mark.parametrize("modes, name", [
+    ({"gain_a_code3_db": HAND_CODE3_DB + 6.02}, "gain_a_code3_db"),
+    ({"gain_b_code3_db": HAND_CODE3_DB + 6.02}, "gain_b_code3_db"),
+    ({"gain_a_code3_db": HAND_CODE3_DB - 6.02}, "gain_a_code3_db"),
+    ({"gain_b_code3_db": HAND_CODE3_DB - 6.02}, "gain_b_code3_db"),
+])
+def test_code3_gain_catches_a_gross_error(capsys, tmp_path, fixed_hand, modes, name):
+    ac_log, compression_log = write_logs(tmp_path)
+    status, output = run(capsys, ac_log, compression_log, modes=write_modes(tmp_path, modes))
+    assert status == 1
+    assert disagreeing(output) == [name]
+
+
+def test_code3_gain_passes_at_the_hand_value(capsys, tmp_path, fixed_hand):
+    ac_log, compression_log = write_logs(tmp_path, {"phase_a_deg": 180.0, "phase_b_deg": -180.0})
+    status, output = run(capsys, ac_log, compression_log, modes=write_modes(tmp_path))
+    assert status == 0
+    assert disagreeing(output) == []
+
+
+@pytest.mark.parametrize("case, message", [
+    ("hand_block_modes_missing.txt", "has no gain_b_code3_db"),
+    ("hand_block_modes_garbled.txt", ":41: garbled line 'gain_a_code3_db = 8.58x12e+00'"),
+    ("hand_block_modes_error.txt", ":60: the simulator reported 'Error: path b in window 3 reads weight 5.9963"),
+    ("absent.log", "no bench output at"),
+])
+def test_code3_gain_fails_on_bad_output(capsys, fixed_hand, case, message):
+    status, output = run(capsys, modes=CASES / case)
+    assert status == 1
+    failure = output.rstrip().splitlines()[-1]
+    assert failure.startswith("hand_block: FAIL: ")
+    assert message in failure and str(CASES / case) in failure
+
+
+# The first segments line of the case params is path a's, the second path b's
+@pytest.mark.parametrize("path, segments, message", [
+    ("a", "{1 4 2 8}", "path_a segments hold the weights 1 2, not exactly 1 2 4"),
+    ("b", "{2 8 4 16}", "path_b segments hold the weights 2 4, not exactly 1 2 4"),
+    ("a", "{1 4 2 8 4 16 8 32}", "path_a segments hold the weights 1 2 4 8, not exactly 1 2 4"),
+    ("b", "{1 4 2 8 4 16 1 4}", "path_b segments hold the weights 1 2 4 1, not exactly 1 2 4"),
+    ("a", "{1 4 2 8 3 16}", "path_a segments hold the weights 1 2 3, not exactly 1 2 4"),
+    ("b", "{}", "path_b segments hold the weights none, not exactly 1 2 4"),
+    ("a", "{1 4 2 8 4}", "params path_a/segments is not a dict"),
+])
+def test_segments_must_hold_the_three_weights(capsys, tmp_path, fixed_hand, path, segments, message):
+    lines = PARAMS.read_text().splitlines(keepends=True)
+    rows = [index for index, line in enumerate(lines) if line.strip().startswith("segments ")]
+    assert len(rows) == 2
+    row = rows["ab".index(path)]
+    lines[row] = lines[row].replace("{1 4 2 8 4 16}", segments)
+    params = tmp_path / "params.tcl"
+    params.write_text("".join(lines))
+    with pytest.raises(hand_block.CheckError, match=message):
+        hand_block.read_sizes(params, path)
+    status, output = run(capsys, params=params)
+    assert status == 1
+    assert f"hand_block: FAIL: {params}: {message}" in output
+
+
 # Hand values against the kit models
 
 @pytest.fixture(scope="module")
@@ -377,6 +542,29 @@ def test_hand_values_follow_the_current(curve):
     high = hand_block.hand_path(finger, sizes["fingers"], 12.0, 12.0)
     assert high["gm_ms"] > low["gm_ms"]
     assert high["gain_db"] > low["gain_db"]
+
+
+def test_code3_hand_value_of_the_case(curve):
+    sizes, finger = curve
+    values = hand_block.hand_code(finger, sizes["fingers"], hand_block.code_fingers(sizes["units"], 3), 15.52)
+    print(values)
+    assert values["gain_db"] == pytest.approx(KIT_CODE3_DB, abs=0.0005)
+    full = hand_block.hand_path(finger, sizes["fingers"], 15.52, 15.52)
+    assert values["gain_db"] - full["gain_db"] == pytest.approx(20 * math.log10(24 / 56), abs=1e-9)
+
+
+@pytest.mark.parametrize("modes, name", [
+    ({"gain_a_code3_db": 8.5812 + 6.02}, "gain_a_code3_db"),
+    ({"gain_b_code3_db": 8.5771 - 6.02}, "gain_b_code3_db"),
+])
+def test_command_catches_a_code3_factor_of_two(capsys, tmp_path, curve, monkeypatch, modes, name):
+    monkeypatch.setattr(hand_block, "finger_curve", lambda sizes: curve[1])
+    values = {"gain_a_code3_db": 8.5812, "gain_b_code3_db": 8.5771} | modes
+    log = tmp_path / "modes.log"
+    log.write_text("".join(f"{figure} = {value:.10e}\n" for figure, value in values.items()))
+    status, output = run(capsys, modes=log)
+    assert status == 1
+    assert disagreeing(output) == [name]
 
 
 def test_linear_finger_clips_like_class_a():

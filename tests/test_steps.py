@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 import pytest
-from ngspice_deck import NUMBER, errors, run_deck, values
+from ngspice_deck import NUMBER, deck_params as params, errors, run_deck, values
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -24,16 +24,6 @@ LOAD_OHM = 100.0
 
 def run_case(name, tmp_path):
     return run_deck(CASES / name, tmp_path)
-
-
-def params(text):
-    """The .param assignments of a deck, continuation lines joined."""
-    found = {}
-    for line in text.replace("\n+", " ").splitlines():
-        if line.lower().startswith(".param"):
-            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
-                found[name.lower()] = value
-    return found
 
 
 def first_drive(settings):

@@ -24,11 +24,12 @@ While you work, use the Makefile:
 
 | Command | What it does |
 | --- | --- |
-| `make build` | builds every layout, GDS and netlist into `build/`, with one line for each cell drawn, and stops with one line when the loaded technology is not sky130A |
-| `make test` | runs the tests and the layout check of rings and shields, which need `make build` first |
+| `make build` | builds the mode decoder's library for ngspice (`make decoder`), then every layout, GDS and netlist into `build/`, with one line for each cell drawn, and stops with one line when the loaded technology is not sky130A |
+| `make decoder` | compiles `rtl/mode_decoder.v` with Verilator through ngspice's `vlnggen` into `build/rtl/mode_decoder.so` and runs `rtl/cosim_smoke.sp` on it, and stops with a line that names `vlnggen` or `d_cosim` when either is missing |
+| `make test` | runs the decoder's Icarus testbench, the tests and the layout check of rings and shields, which need `make build` first |
 | `make signoff` | signs off `signoff/primitives.toml` and `signoff/driver_pair.toml`, each followed by the hand checks of its bench figures |
 | `make` | `make build`, `make test` and `make signoff`, in that order |
-| `make characterise` | runs the long forms of the benches: today the fixed-drive transient of 300 cycles at tt, compared with the compression ladder by `checks/compression_hold.py` |
+| `make characterise` | runs the long forms of the benches: today the fixed-drive transient of 300 cycles at tt, compared with the compression ladder by `checks/compression_hold.py`, and `code_step` at tt with its droop hand check |
 | `make clean` | removes `build/` |
 
 The PDK is taken from `/opt/pdk`. If yours is elsewhere, give its folder with `make PDK_ROOT=/path/to/pdk`.
@@ -70,7 +71,8 @@ Each bench takes its reference current from `build/schematic/bias.inc`, which `d
 | `compression` | one transient ladder of 0.5 dB steps into 100 ohm, each step read by windowed integrals (`step_measures.inc`) | `op1db_dbm`, `idd_ma`, `drain_eff_pct`, `vmax_thin_v`, `vgs_max_thick_v` | `checks/hand_block.py` |
 | `stability` | closed-loop impedances of the VB loop, from which `loop_probe.inc` takes the return ratio | `bias_pm_deg`, `bias_ugf_mhz`, `bias_loop_gain_db` | `checks/loop_cut.py`, which cuts the loop in a copy of the netlist |
 | `startup` | VDD ramped in 1 us, with IREF from the start and 2 us later | `vmax_thin_v` over power-up, `vb_peak_v`, `feed_peak_ma` | `checks/startup_check.py` |
-| `code_step` | both paths switched from code 3 to 4 | `vcg_droop_v`, `vcasc_droop_v`, `vcg_recovery_cycles` | `checks/droop_hand.py` |
+| `modes` | one transient with the mode decoder under `d_cosim`, a 10 mV drive and eleven windows of 47 carrier cycles: codes 0 to 7 with both paths on, path B alone and path A alone at code 7, then both at code 7, so that path B switches on while path A holds | the gain of each path at each code (`gain_a_code3_db` and so on), `min_step_db`, `map_errors`, `switch_dip_db`, `vcg_droop_v` | `checks/hand_block.py`, which holds the gain of each path at code 3 to the gm of its enabled fingers and the load, and `checks/droop_hand.py`, which holds `vcg_droop_v` to charge sharing between the reservoir and the weight 4 lines |
+| `code_step` | both paths switched from code 3 to 4 and held 480 cycles, run by `make characterise` only, because no row reads it | `vcg_droop_v`, `vcasc_droop_v`, `vcg_recovery_cycles` | `checks/droop_hand.py` |
 
 The stress probes of `compression` and `startup` come from one include, `benches/stress_probes.inc`, which names every thin-oxide and thick-oxide node pair of the schematic. A test holds it to the devices of the netlist.
 
@@ -79,6 +81,7 @@ The stress probes of `compression` and `startup` come from one include, `benches
 | Path | Contents |
 | --- | --- |
 | `lib/lortile/` | the Tcl package `lortile`, with its rule table `rules.tcl` |
+| `rtl/` | the mode decoder `mode_decoder.v`, its Icarus testbench, the script that builds it for `d_cosim` and the smoke deck of that build |
 | `layout/build.tcl` | the Magic script that builds every cell into `build/layout/` and `build/gds/` |
 | `layout/examples*.tcl` | one example cell of every procedure, signed off in `primitives.toml` |
 | `layout/segment_array.tcl` | the segment array of one path, drawn from its `params.tcl` entry |
@@ -96,17 +99,19 @@ The stress probes of `compression` and `startup` come from one include, `benches
 | `.ci/run` | the CI script |
 | `build/` | everything generated, never committed |
 
-The mode decoder, the model and the LEF of the block get their own folders (`rtl/`, `model/`, `lef/`) when they are added.
+The model and the LEF of the block get their own folders (`model/`, `lef/`) when they are added.
 
 ## Packages
 
-The project uses the packages below. On this machine the EDA tools (Magic, Netgen, ngspice and KLayout) are preinstalled under `/usr/local/bin`, and CI uses those. Where a package is not served by the Debian or PyPI registry under its own name, the table gives the nearest one.
+The project uses the packages below. On this machine the EDA tools (Magic, Netgen, ngspice, KLayout, Icarus Verilog and Verilator) are preinstalled under `/usr/local/bin`, and CI uses those. Older Debian builds of Icarus Verilog and Verilator also sit in `/usr/bin`, behind them on PATH. Where a package is not served by the Debian or PyPI registry under its own name, the table gives the nearest one.
 
 | Package | Used for | Registry package |
 | --- | --- | --- |
 | magic | layout build, DRC and extraction | none in Debian, so it must be preinstalled |
 | netgen | LVS | Debian `netgen-lvs` (Debian's `netgen` is an unrelated mesh generator) |
-| ngspice | testbenches | Debian `ngspice` |
+| ngspice | testbenches, and `vlnggen` and the `d_cosim` code model for the decoder | Debian `ngspice` |
+| iverilog, vvp | decoder testbench | Debian `iverilog` |
+| verilator, g++ | decoder library for `d_cosim` | Debian `verilator` and `g++` |
 | klayout | DRC deck and layout checks | Debian `klayout` |
 | tclsh with tcllib | schematic script | Debian `tcl` and `tcllib` |
 | python3 with pytest and numpy | tests and hand calculations | Debian `python3`, PyPI `pytest` and `numpy` |

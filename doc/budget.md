@@ -15,11 +15,11 @@ Time it and record it in the table at the end each time a bench, fault, corner o
 | ac, isolation, stability | 3 corners each, 9 runs | 2 min | ac and isolation; stability with the VB loop probe only (about 6 s a run), no S-parameters yet |
 | compression | 3 runs, and 2 more at tt for 3.0 V and 3.6 V | 14 min | all 5 (row supply_current_range), 312 cycles and 1.7 to 2.5 min each on the schematic; the cut to about 216 cycles misreads op1db (pending) |
 | startup | 3 runs, each with IREF early and late | 4 min | yes, 1.2 to 1.4 min a run on the schematic |
-| code change from 3 to 4 (`code_step`, later part of modes) | 3 runs | 2 min | yes, 0.5 to 0.7 min a run on the schematic |
-| modes | 3 runs | 9 min | no |
+| code change from 3 to 4 (`code_step`) | 3 runs | 2 min | yes, 0.5 to 0.7 min a run on the schematic; the vcg_droop row now reads the modes bench, and `code_step` stays as its second simulation |
+| modes | 3 runs | 9 min | yes, and over its estimate: eleven windows of 47 cycles (517 cycles at 20 samples a cycle), about 7 min a run on one core (7 min 6 s at tt, 16,834 time points of which 3,051 were rejected at the code edges) |
 | mismatch | 40 samples at 3 corners, 120 runs of one operating point and one AC point | 10 min | no |
 | halved-segment faults | rebuild of `path_b` and the block, then 240 mismatch runs | 22 min | no |
-| swapped-enable fault | decoder rebuild, 3 modes runs | 9 min | no |
+| swapped-enable fault | decoder rebuild, 3 modes runs | 9 min | yes, about 21 min on one core with the modes runs above |
 | layout faults | 2 rebuilds with DRC or LVS, 2 layout checks | 8 min | no |
 | DRC, LVS, extraction of the block | 1 pass each | 6 min | no |
 | primitives configuration | every example cell, mirror and shield benches | 8 min | yes: 16 example cells and the segment array, with `segment_ratio`, `mirror_ratio` (and 20 mismatch samples) and `shield_coupling` |
