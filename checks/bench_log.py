@@ -97,3 +97,14 @@ def read_named(path, names, qualified=False):
     if missing:
         raise CheckError(f"{path} has no {', '.join(missing)}")
     return values
+
+
+def verdict(report, results, furthest):
+    """Report each comparison and the furthest, then PASS or FAIL; return the exit code."""
+    passed = True
+    for text, agrees in results:
+        passed &= agrees
+        report(f"{text}: " + ("agrees" if agrees else "disagrees"))
+    report(furthest)
+    report("PASS" if passed else "FAIL")
+    return 0 if passed else 1

@@ -488,14 +488,8 @@ def main(argv=None):
         report(f"FAIL: {error}")
         return 1
 
-    passed = True
     sides, furthest = compare_sides(feeds, {path: hands[path]["side_ma"] for path in PATHS})
-    for text, agrees in compare(ac, compression, modes, hands, stress) + sides:
-        passed &= agrees
-        report(f"{text}: " + ("agrees" if agrees else "disagrees"))
-    report(furthest)
-    report("PASS" if passed else "FAIL")
-    return 0 if passed else 1
+    return bench_log.verdict(report, compare(ac, compression, modes, hands, stress) + sides, furthest)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 # Driver pair sizes
 
-# Written by design/sizing.tcl from unit_finger.tsv. Path A and path B keep
-# their own entries, so a change to one path reaches that path alone.
+# Written by design/sizing.tcl -output-pf 0.1272 from unit_finger.tsv. Path A and
+# path B keep their own entries, so a change to one path reaches that path alone.
 # A unit is two input fingers under two cascode fingers, and each segment
 # weight maps to its units per side. Voltages are the tt design values, IREF
 # is in A, ratio is a side's quiescent current over IREF, and branches is the
@@ -50,5 +50,5 @@ set params {
         2 {wn 5 wp 5 l 0.5 first {2 2} output {2 8}}
         4 {wn 5 wp 5 l 0.5 first {2 4} output {4 16}}
     }
-    load {output_pf 0.0674 c200_pf 2.5851 c100_pf 5.2377}
+    load {output_pf 0.1272 c200_pf 2.5254 c100_pf 5.1780}
 }

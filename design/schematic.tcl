@@ -7,6 +7,12 @@ set kit_prefix sky130_fd_pr__
 set known_devices {nfet_01v8 nfet_01v8_lvt nfet_g5v0d10v5 nfet_05v0_nvt pfet_g5v0d10v5}
 set block_ports {VDD VDDA VDDB VSS IREF INP_A INN_A INP_B INN_B OUTP_A OUTN_A OUTP_B OUTN_B EN_A0 EN_A1 EN_A2 EN_B0 EN_B1 EN_B2}
 set mim_sides {2.0 30.0}
+set rules_file [file join $root lib lortile rules.tcl]
+
+# Diffusion spacing rule of each device. The native follower and the LVT input,
+# which the library cannot draw yet, take the rules of their oxide.
+set spacing_rules {nfet_01v8 difftap.3 nfet_01v8_lvt difftap.3 nfet_g5v0d10v5 difftap.15a nfet_05v0_nvt difftap.15a
+    pfet_g5v0d10v5 difftap.15a}
 
 proc fail {message} {
     puts stderr "schematic: $message"
@@ -33,18 +39,22 @@ proc usage {} {
     fail "usage: tclsh design/schematic.tcl ?-path path_a|path_b? ?-params FILE? ?-block FILE? ?-bias FILE? ?-headroom FILE? ?OUTPUT?"
 }
 
-proc read_params {file} {
+# Source a file into a safe child interpreter, so a broken file cannot touch this one
+proc safe_reader {file what} {
     if {![file readable $file]} {
-        fail "cannot read params file $file"
+        fail "cannot read $what $file"
     }
-
-    # Source into a safe child interpreter, so a broken file cannot touch this one
     set reader [interp create -safe]
     interp expose $reader source
     if {[catch {$reader eval [list source $file]} message]} {
         interp delete $reader
-        fail "$file does not parse: $message"
+        fail "$what $file does not parse: $message"
     }
+    return $reader
+}
+
+proc read_params {file} {
+    set reader [safe_reader $file "params file"]
     if {![$reader eval {info exists params}]} {
         interp delete $reader
         fail "$file sets no variable params"
@@ -87,7 +97,7 @@ proc device_in {part where} {
     if {$name ni $known_devices} {
         bad_entry "$where/device is '$name', not one of $known_devices"
     }
-    return [dict create device $name w [size $part $where w] l [size $part $where l]]
+    return [dict create device $name w [size $part $where w] l [size $part $where l] layout row]
 }
 
 proc count {dictionary where key} {
@@ -130,18 +140,171 @@ proc kit_line {name nodes model sizes} {
     return $line
 }
 
-proc mos_line {name drain gate source bulk part {fingers {}}} {
-    set sizes [list w [dict get $part w] l [dict get $part l]]
-    if {$fingers ne ""} {
-        lappend sizes m $fingers
+# Write one MOS line with its junction sizes, and m when it stands for copies
+proc mos_line {name drain gate source bulk part junction {copies {}}} {
+    set sizes [list w [dict get $part w] l [dict get $part l] {*}$junction]
+    if {$copies ne ""} {
+        lappend sizes m $copies
     }
     return [kit_line $name [list $drain $gate $source $bulk] [dict get $part device] $sizes]
 }
 
+# Junctions
+
+# Read the library's rule table as data in a safe interpreter
+# The schematic then follows the rule values that the layout is drawn with,
+# and a corrected rule reaches both, but no layout procedure runs here.
+proc read_rules {file} {
+    set reader [safe_reader $file "the rule table"]
+    if {[catch {$reader eval {array get lortile::rules}} table] || [llength $table] == 0} {
+        interp delete $reader
+        fail "the rule table $file sets no array lortile::rules"
+    }
+    interp delete $reader
+    return $table
+}
+
+# One rule in nm
+proc rule_nm {name} {
+    global rules rules_file
+    if {![dict exists $rules $name]} {
+        fail "the rule table [shown $rules_file] has no rule $name"
+    }
+    set value [dict get $rules $name]
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "rule $name of [shown $rules_file] is '$value', not a positive number"
+    }
+    return [expr {round($value * 1000.0)}]
+}
+
+proc nm {um} {
+    return [expr {round($um * 1000.0)}]
+}
+
+# Diffusion widths across a row in nm
+# Each contact sits licon.11 from its gates, and a row end carries licon.5c of
+# diffusion past its contact. Neighbouring units at the tightest pitch share an
+# outer diffusion as wide as the inner one.
+proc diffusion_nm {} {
+    set contact [rule_nm licon.1]
+    set gap [rule_nm licon.11]
+    return [dict create inner [expr {2 * $gap + $contact}] end [expr {$gap + $contact + [rule_nm licon.5c]}]]
+}
+
+proc spacing_nm {device} {
+    global spacing_rules
+    if {![dict exists $spacing_rules $device]} {
+        fail "no diffusion spacing rule for $device"
+    }
+    return [rule_nm [dict get $spacing_rules $device]]
+}
+
+# Input and cascode of a path, each placed in its row of the segment array
+# Each unit of the cascode row has one drain shared with a unit of its own side
+# and one where the row breaks for the other side's drain, so that row sets the
+# pitch: two row ends, two gates, an inner diffusion and the diffusion spacing.
+# The input row shares every source at that pitch, and its dummies take the row
+# ends. The library rounds a pitch up to 10 nm.
+proc segment_parts {input cascode} {
+    set widths [diffusion_nm]
+    set inner [dict get $widths inner]
+    set broken [expr {$inner + 2 * ([dict get $widths end] + [nm [dict get $cascode l]]) + [spacing_nm [dict get $cascode device]]}]
+    set pitch [expr {max($broken, 2 * ($inner + [nm [dict get $input l]]))}]
+    set pitch [expr {10 * int(ceil($pitch / 10.0))}]
+    foreach part {input cascode} {
+        dict set $part layout segment_$part
+        dict set $part outer [expr {$pitch - $inner - 2 * [nm [dict get [set $part] l]]}]
+    }
+    return [list $input $cascode]
+}
+
+proc path_devices {params path} {
+    return [segment_parts [device $params $path input] [device $params $path cascode]]
+}
+
+# Drain and source pieces of finger index of a group of count fingers
+# Each piece is its diffusion's width in nm and whether the finger holds it whole.
+# A device outside the segment arrays is taken as one row of its own, as
+# device_row and enable_driver draw them. Its diffusions alternate from a source
+# at the left end, so a drain sits between the two gates of each unit and an
+# odd count ends the row on a drain.
+proc finger_pieces {part index count} {
+    set widths [diffusion_nm]
+    set inner [dict get $widths inner]
+    set end [dict get $widths end]
+    set outer [expr {[dict exists $part outer] ? [dict get $part outer] : $inner}]
+    switch -- [dict get $part layout] {
+        row {
+            set pieces {}
+            foreach diffusion [list [expr {$index - 1}] $index] {
+                if {$diffusion == 0 || $diffusion == $count} {
+                    set piece [list $end 1]
+                } else {
+                    set piece [list [expr {$diffusion % 2 ? $inner : $outer}] 0]
+                }
+                dict set pieces [expr {$diffusion % 2 ? "drain" : "source"}] $piece
+            }
+            return [list [dict get $pieces drain] [dict get $pieces source]]
+        }
+        segment_input {
+            return [list [list $inner 0] [list $outer 0]]
+        }
+        segment_cascode {
+            if {$index % 2} {
+                return [list [list $outer 0] [list $inner 0]]
+            }
+            return [list [list $end 1] [list $inner 0]]
+        }
+    }
+    fail "unknown layout '[dict get $part layout]' of a [dict get $part device] finger"
+}
+
+# Junction sizes of a MOS device as ad, as, pd and ps in um2 and um, which the kit scales
+# what is a finger count, for the mean finger of a group of that size, or a role:
+# inner, a finger that shares both its diffusions, or end, one that holds a
+# diffusion end whole. A shared diffusion is split between its two fingers, and
+# every perimeter holds the gate edge, as Magic extracts it and the kit's
+# models (permod 1) expect.
+proc junctions {part what} {
+    set roles {row {inner 2 end 1} segment_input {inner 1 end 1} segment_cascode {inner 1 end 2}}
+    set layout [dict get $part layout]
+    if {$what in {inner end}} {
+        if {![dict exists $roles $layout]} {
+            fail "unknown layout '$layout' of a [dict get $part device] finger"
+        }
+        set indices [dict get $roles $layout $what]
+        set count 4
+    } elseif {[string is integer -strict $what] && $what > 0} {
+        set count $what
+        set indices {}
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend indices $index
+        }
+    } else {
+        fail "junctions takes a finger count or a role, inner or end, not '$what'"
+    }
+
+    set w [dict get $part w]
+    set sums {ad 0.0 as 0.0 pd 0.0 ps 0.0}
+    foreach index $indices {
+        foreach piece [finger_pieces $part $index $count] area {ad as} perimeter {pd ps} {
+            lassign $piece width whole
+            set width [expr {$width / 1000.0}]
+            if {$whole} {
+                dict set sums $area [expr {[dict get $sums $area] + $w * $width}]
+                dict set sums $perimeter [expr {[dict get $sums $perimeter] + 2.0 * ($w + $width)}]
+            } else {
+                dict set sums $area [expr {[dict get $sums $area] + $w * $width / 2.0}]
+                dict set sums $perimeter [expr {[dict get $sums $perimeter] + $w + $width}]
+            }
+        }
+    }
+    return [dict map {key value} $sums {expr {$value / [llength $indices]}}]
+}
+
 proc segment_array {params path} {
     global fingers_per_unit
-    set input [device $params $path input]
-    set cascode [device $params $path cascode]
+    lassign [path_devices $params $path] input cascode
 
     set lines [list "* One path's segment array, $path" \
         ".subckt segment_array GP GN CG1 CG2 CG4 OUTP OUTN VSS"]
@@ -149,8 +312,8 @@ proc segment_array {params path} {
         foreach weight {1 2 4} {
             set fingers [expr {$fingers_per_unit * [units $params $path $weight]}]
             set inner X$side$weight
-            lappend lines [mos_line XI$side$weight $inner G$side VSS VSS $input $fingers]
-            lappend lines [mos_line XC$side$weight OUT$side CG$weight $inner VSS $cascode $fingers]
+            lappend lines [mos_line XI$side$weight $inner G$side VSS VSS $input [junctions $input $fingers] $fingers]
+            lappend lines [mos_line XC$side$weight OUT$side CG$weight $inner VSS $cascode [junctions $cascode $fingers] $fingers]
         }
     }
     lappend lines ".ends segment_array"
@@ -160,10 +323,12 @@ proc segment_array {params path} {
 # Block netlist
 
 # One line for each finger, so that every finger draws its own mismatch
+# Each finger takes the mean junction of the group, so the group's total is the drawn one.
 proc finger_lines {name count drain gate source bulk part} {
+    set junction [junctions $part $count]
     set lines {}
     for {set index 1} {$index <= $count} {incr index} {
-        lappend lines [mos_line ${name}_$index $drain $gate $source $bulk $part]
+        lappend lines [mos_line ${name}_$index $drain $gate $source $bulk $part $junction]
     }
     return $lines
 }
@@ -188,8 +353,7 @@ proc resistor_line {name part end_a end_b where} {
 # One driver path: coupling capacitors, bias resistors, both sides' segments and the CG decaps
 proc path_circuit {params path} {
     global fingers_per_unit
-    set input [device $params $path input]
-    set cascode [device $params $path cascode]
+    lassign [path_devices $params $path] input cascode
     set entry_text [entry $params "" $path]
     set coupling [capacitor $entry_text $path coupling]
     set resistor [entry $entry_text $path bias_resistor]
@@ -287,8 +451,8 @@ proc enable_circuit {params weight} {
     set where enable/$weight
     set sizes [entry [entry $params "" enable] enable $weight]
     set l [size $sizes $where l]
-    set nmos [dict create device nfet_g5v0d10v5 w [size $sizes $where wn] l $l]
-    set pmos [dict create device pfet_g5v0d10v5 w [size $sizes $where wp] l $l]
+    set nmos [dict create device nfet_g5v0d10v5 w [size $sizes $where wn] l $l layout row]
+    set pmos [dict create device pfet_g5v0d10v5 w [size $sizes $where wp] l $l layout row]
     set first [entry $sizes $where first]
     set output [entry $sizes $where output]
     foreach pair [list $first $output] name {first output} {
@@ -452,6 +616,13 @@ proc headroom_include {block} {
         }
     }
     return [join $lines \n]
+}
+
+set rules [read_rules $rules_file]
+
+# Stop here when sourced for the procedures alone
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
 }
 
 # Parse the command line

@@ -130,7 +130,7 @@ proc say {message} {
 }
 
 proc usage {} {
-    fail "usage: tclsh design/sizing.tcl ?-table FILE? ?-load OHMS? ?-out DIR? ?-measure?"
+    fail "usage: tclsh design/sizing.tcl ?-table FILE? ?-load OHMS? ?-out DIR? ?-output-pf PF? ?-measure?"
 }
 
 proc db {ratio} {
@@ -889,10 +889,11 @@ set deck [file join $root design unit_finger.sp]
 set out {}
 set gain_load $limit(gain_load)
 set measure 0
+set measured_pf {}
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set word [lindex $argv $index]
     switch -- $word {
-        -table - -load - -out {
+        -table - -load - -out - -output-pf {
             if {$index + 1 >= [llength $argv]} {
                 usage
             }
@@ -901,6 +902,7 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
                 -table { set table $value }
                 -load { set gain_load $value }
                 -out { set out $value }
+                -output-pf { set measured_pf $value }
             }
         }
         -measure {
@@ -913,6 +915,9 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
 }
 if {![string is double -strict $gain_load] || $gain_load <= 0} {
     fail "-load must be a positive resistance in ohms, not '$gain_load'"
+}
+if {$measured_pf ne "" && (![string is double -strict $measured_pf] || $measured_pf <= 0)} {
+    fail "-output-pf must be a positive capacitance in pF, not '$measured_pf'"
 }
 if {$out eq ""} {
     set params_file [file join $root design params.tcl]
@@ -1258,8 +1263,19 @@ foreach {weight units} $segments {
 }
 
 # Output capacitance at code 7, tt, and the bench loads
+# The finger estimate grounds the cascode's source and reads at 1 MHz, so it
+# runs about 9 fF under the block's own output at 2.4 GHz. A value measured on
+# the block by checks/output_capacitance.py takes its place when given.
 set output_ff [expr {$fingers * [finger tt cascode $wc $vx $cascode_vgs cdd]}]
-set output_pf [expr {$output_ff / 2000.0}]
+set estimate_pf [expr {$output_ff / 2000.0}]
+if {$measured_pf eq ""} {
+    set output_pf $estimate_pf
+    set output_source "code 7, tt, schematic fingers"
+} else {
+    set output_pf $measured_pf
+    set output_source "code 7, tt, measured on the block by checks/output_capacitance.py"
+}
+say [format "output capacitance %.4f pF from the fingers, %.4f pF used (%s)" $estimate_pf $output_pf $output_source]
 set loads {}
 foreach {name ohms} [list load200 $gain_load load100 $limit(compression_load)] {
     set inductance [expr {$ohms / ($quality * $omega)}]
@@ -1287,8 +1303,8 @@ set path_lines [list \
 set text [list \
     "# Driver pair sizes" \
     "" \
-    "# Written by design/sizing.tcl from [file tail $table]. Path A and path B keep" \
-    "# their own entries, so a change to one path reaches that path alone." \
+    "# Written by design/sizing.tcl[expr {$measured_pf eq {} ? {} : " -output-pf $measured_pf"}] from [file tail $table]. Path A and" \
+    "# path B keep their own entries, so a change to one path reaches that path alone." \
     "# A unit is two input fingers under two cascode fingers, and each segment" \
     "# weight maps to its units per side. Voltages are the tt design values, IREF" \
     "# is in A, ratio is a side's quiescent current over IREF, and branches is the" \
@@ -1334,9 +1350,9 @@ say "wrote $params_file"
 # Write the bench loads
 set text [list \
     "* Bench loads of the driver pair" \
-    "* Written by design/sizing.tcl. Parallel RLC across the outputs with Q [format %g $quality] at [format %g [expr {$frequency / 1e9}]] GHz, the" \
+    "* Written by design/sizing.tcl[expr {$measured_pf eq {} ? {} : " -output-pf $measured_pf"}]. Parallel RLC across the outputs with Q [format %g $quality] at [format %g [expr {$frequency / 1e9}]] GHz, the" \
     "* inductance split into two halves that also feed the drains from the supply pin." \
-    [format "* The capacitance is less the driver output capacitance of %.4f pF (code 7, tt, schematic)." $output_pf]]
+    [format "* The capacitance is less the driver output capacitance of %.4f pF (%s)." $output_pf $output_source]]
 foreach {name setting} $loads {
     set half [expr {[dict get $setting inductance] / 2.0 * 1e9}]
     lappend text "" \

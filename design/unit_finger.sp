@@ -8,23 +8,27 @@ Unit fingers of the driver pair
 .temp 27
 .param vdd=3.3
 
+* Junction sizes follow design/schematic.tcl for the same finger: the mean finger
+* of a segment for the input and cascode fingers, and a finger inside a row for
+* the others.
+
 * Input fingers, drain at 0.4 V (a), 0.6 V (b), 0.8 V (c) and 1.1 V (d)
-XI2A di2a gi2a 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XI2B di2b gi2b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XI2C di2c gi2c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XI2D di2d gi2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XI3A di3a gi3a 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15
-XI3B di3b gi3b 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15
-XI3C di3c gi3c 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15
-XI3D di3d gi3d 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15
-XI4A di4a gi4a 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
-XI4B di4b gi4b 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
-XI4C di4c gi4c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
-XI4D di4d gi4d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
-XI6A di6a gi6a 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15
-XI6B di6b gi6b 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15
-XI6C di6c gi6c 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15
-XI6D di6d gi6d 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15
+XI2A di2a gi2a 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=1.57 pd=2.28 ps=3.57
+XI2B di2b gi2b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=1.57 pd=2.28 ps=3.57
+XI2C di2c gi2c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=1.57 pd=2.28 ps=3.57
+XI2D di2d gi2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=1.57 pd=2.28 ps=3.57
+XI3A di3a gi3a 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.42 as=2.355 pd=3.28 ps=4.57
+XI3B di3b gi3b 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.42 as=2.355 pd=3.28 ps=4.57
+XI3C di3c gi3c 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.42 as=2.355 pd=3.28 ps=4.57
+XI3D di3d gi3d 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.42 as=2.355 pd=3.28 ps=4.57
+XI4A di4a gi4a 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.56 as=3.14 pd=4.28 ps=5.57
+XI4B di4b gi4b 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.56 as=3.14 pd=4.28 ps=5.57
+XI4C di4c gi4c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.56 as=3.14 pd=4.28 ps=5.57
+XI4D di4d gi4d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.56 as=3.14 pd=4.28 ps=5.57
+XI6A di6a gi6a 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.84 as=4.71 pd=6.28 ps=7.57
+XI6B di6b gi6b 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.84 as=4.71 pd=6.28 ps=7.57
+XI6C di6c gi6c 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.84 as=4.71 pd=6.28 ps=7.57
+XI6D di6d gi6d 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.84 as=4.71 pd=6.28 ps=7.57
 VMGI2A gin gi2a 0
 VMGI2B gin gi2b 0
 VMGI2C gin gi2c 0
@@ -64,15 +68,15 @@ VXC xc 0 0.8
 VXD xd 0 1.1
 
 * Cascode fingers, source at 0.6 V (a), 0.8 V (b) and 1.1 V (c), bulk at ground, drain at the supply
-XC4A dc4a gc4a sc4a 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
-XC4B dc4b gc4b sc4b 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
-XC4C dc4c gc4c sc4c 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
-XC6A dc6a gc6a sc6a 0 sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5
-XC6B dc6b gc6b sc6b 0 sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5
-XC6C dc6c gc6c sc6c 0 sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5
-XC8A dc8a gc8a sc8a 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
-XC8B dc8b gc8b sc8b 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
-XC8C dc8c gc8c sc8c 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
+XC4A dc4a gc4a sc4a 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.44 as=0.56 pd=6.72 ps=4.28
+XC4B dc4b gc4b sc4b 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.44 as=0.56 pd=6.72 ps=4.28
+XC4C dc4c gc4c sc4c 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.44 as=0.56 pd=6.72 ps=4.28
+XC6A dc6a gc6a sc6a 0 sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=2.16 as=0.84 pd=9.72 ps=6.28
+XC6B dc6b gc6b sc6b 0 sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=2.16 as=0.84 pd=9.72 ps=6.28
+XC6C dc6c gc6c sc6c 0 sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=2.16 as=0.84 pd=9.72 ps=6.28
+XC8A dc8a gc8a sc8a 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.88 as=1.12 pd=12.72 ps=8.28
+XC8B dc8b gc8b sc8b 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.88 as=1.12 pd=12.72 ps=8.28
+XC8C dc8c gc8c sc8c 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.88 as=1.12 pd=12.72 ps=8.28
 VMGC4A gca gc4a 0
 VMGC4B gcb gc4b 0
 VMGC4C gcc gc4c 0
@@ -109,15 +113,15 @@ VGCC gcc 0 1.1
 VTOP dtop 0 {vdd}
 
 * Native follower finger in its own p-well, bulk on the source at 2.0 V
-XF10 df10 gf10 sf sf sky130_fd_pr__nfet_05v0_nvt w=10 l=1.5
+XF10 df10 gf10 sf sf sky130_fd_pr__nfet_05v0_nvt w=10 l=1.5 ad=1.4 as=1.4 pd=10.28 ps=10.28
 VMGF10 gf gf10 0
 VMDF10 dtop df10 0
 VGF gf 0 2.0
 VSF sf 0 2.0
 
 * Enable driver switches, 50 mV across the channel
-XU10 du10 gu10 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5
-XD10 dd10 gd10 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
+XU10 du10 gu10 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.4 as=1.4 pd=10.28 ps=10.28
+XD10 dd10 gd10 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.4 as=1.4 pd=10.28 ps=10.28
 VMGU10 gu gu10 0
 VMGD10 gd gd10 0
 VMDU10 du du10 0
@@ -128,8 +132,8 @@ VDU du 0 -0.05
 VDN dn 0 0.05
 
 * Mirror fingers, drain held at the gate voltage as in a diode
-XP10 dp10 gp10 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1
-XN2 dn2 gn2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+XP10 dp10 gp10 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=1.4 as=1.4 pd=10.28 ps=10.28
+XN2 dn2 gn2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.28 as=0.28 pd=2.28 ps=2.28
 VMGP10 gp gp10 0
 VMGN2 gm gn2 0
 VMDP10 dp dp10 0

@@ -94,11 +94,11 @@ The block's schematic was probed in short runs, and the plan's bias, load, opera
    * - S2
      - The even mode is undamped
      - The stability row in common mode at tt, ss and ff.
-     - Open. The stability bench holds only the VB loop probe, and prints no mu factor yet.
+     - Open, and missed on the schematic. The stability bench now takes S parameters from 10 MHz to 20 GHz through ideal baluns, with the 200 ohm load and the package at VSS, VDD, VDDA and VDDB. Common-mode mu at code 7 falls to -0.93, -0.95 and -0.92 at tt, ss and ff, near 5 to 6 GHz, and common-mode |S11| reaches 4.8 near 11 GHz, a negative resistance at the inputs. Without the VSS package it is still 0.968 at 4.2 GHz. Four output dampers of the planned form (two capacitors to a midpoint and a resistor to VSS, from 0.25 pF with 100 ohm to 2 pF with 10 ohm) were tried in the bench at tt and raised the code 7 figure only to between -0.91 and -0.72, so the even mode is not held by the output tank alone. No damper is built into the block yet (runs outside CI, ``signoff sim`` of the stability bench).
    * - S3
      - The schematic has no junction capacitance
      - A test of the schematic's areas against the drawn cell, and the load capacitance test after extraction.
-     - Open. ``design/schematic.tcl`` writes no ad, as, pd or ps.
+     - Shown on the schematic. ``design/schematic.tcl`` writes ad, as, pd and ps on every MOS device from the inner and end diffusion that the library draws, read from ``lib/lortile/rules.tcl``. ``tests/test_junctions.py`` extracts rows of each device type and the segment array with Magic and holds every finger to the schematic's value within 1e-4. With the areas the unit-finger table was measured again, and the output capacitance rose from 0.0674 pF (overlap only) to 0.1183 pF by the finger estimate and 0.1272 pF measured on the block, which the load now takes. Gain at tt moved from 15.83 to 15.79 dB and phase from 167.3 to 167.3 degrees, and at ss from 15.44 to 15.37 dB and 165.3 to 163.2 degrees (``signoff sim`` of the ac bench on the schematic).
    * - S4
      - The VCG rail's gate feed is in triode
      - The bias_headroom row at tt, ss and ff, and the ss, -40 C, 3.0 V crossing.
@@ -110,7 +110,7 @@ The block's schematic was probed in short runs, and the plan's bias, load, opera
    * - S6
      - A drain-to-VSS damper costs compression
      - The op1db row at ss after any damper.
-     - Open. No damper is built, and op1db at ss is 8.97 dBm without one.
+     - Open. No damper is built. The trial dampers of S2 were judged by mu alone, since none held the even mode, and op1db at ss was not run with them.
    * - S7
      - A PMOS pass device overstresses the inputs at start-up
      - The startup bench against the thin-oxide stress row, and the VCG loop's phase-margin row.
@@ -122,7 +122,7 @@ The block's schematic was probed in short runs, and the plan's bias, load, opera
    * - S9
      - A 2 % capacitance test passes a detuned tank
      - The load capacitance test after extraction.
-     - Open. There is no load capacitance test yet.
+     - Shown on the schematic, open until the block is extracted. ``checks/output_capacitance.py`` measures Im(Y)/w between OUTP and OUTN of each path at 2.4 GHz, code 7 and tt, and ``tests/test_output_capacitance.py`` holds the committed 0.1272 pF within 10 fF of it. The finger estimate of the sizing (0.1183 pF) was 8.9 fF low, within the limit by only 1.1 fF, so the sizing now takes the measured value (``-output-pf``).
 
 Third round: the bias change and its readers
 --------------------------------------------

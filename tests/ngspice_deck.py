@@ -56,3 +56,21 @@ def deck_values(text):
     for name, value in deck_params(text).items():
         found[name] = float(eval(value.strip("{}"), {"__builtins__": {}}, dict(found)))
     return found
+
+
+def bench_on_stand_in(bench, cells, folder, text=None):
+    """A bench deck, or text in its place, with its includes inlined as sign-off writes it, on stand-in cells."""
+    bench, folder = Path(bench), Path(folder)
+    title, body = (bench.read_text() if text is None else text).split("\n", 1)
+
+    # Inline each include from the bench's folder, and refuse one that is not there
+    def inline(match):
+        path = bench.parent / match[1]
+        assert path.is_file(), f"{bench.name} includes {match[1]}, which is not at {path} (run make build)"
+        return path.read_text()
+
+    body = re.sub(r"(?m)^[ \t]*\.include\s+(\S+)\s*$", inline, body)
+    deck = folder / "run.sp"
+    deck.write_text(f"{title}\n.param vdd=3.3\n.include cells.spice\n{body}")
+    (folder / "cells.spice").write_text(cells)
+    return deck

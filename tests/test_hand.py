@@ -246,11 +246,18 @@ def test_schematic_places_each_size(tmp_path):
     assert done.returncode == 0, done.stderr
     assert "12 device lines" in done.stdout
     fingers = {"1": 2, "2": 6, "4": 10}
+
+    # The cascode row breaks between the sides' drains, so the array's pitch is
+    # 0.28 + 2 * (0.285 + 0.6) + 0.3 = 2.35 um. Each input source then spans
+    # 2.35 - 0.28 - 2 * 0.18 = 1.71 um, and each cascode unit has half of a
+    # 0.87 um drain and a 0.285 um end.
+    input_sizes = "w=2.5 l=0.18 ad=0.35 as=2.1375 pd=2.78 ps=4.21"
+    cascode_sizes = "w=3 l=0.6 ad=1.08 as=0.42 pd=5.22 ps=3.28"
     expected = []
     for side in "PN":
         for weight, count in fingers.items():
-            expected.append(f"XI{side}{weight} X{side}{weight} G{side} VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.18 m={count}".split())
-            expected.append(f"XC{side}{weight} OUT{side} CG{weight} X{side}{weight} VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.6 m={count}".split())
+            expected.append(f"XI{side}{weight} X{side}{weight} G{side} VSS VSS sky130_fd_pr__nfet_01v8 {input_sizes} m={count}".split())
+            expected.append(f"XC{side}{weight} OUT{side} CG{weight} X{side}{weight} VSS sky130_fd_pr__nfet_g5v0d10v5 {cascode_sizes} m={count}".split())
     assert device_lines(output.read_text()) == expected
 
 
@@ -270,7 +277,7 @@ def test_schematic_of_path_a(tmp_path):
     for line in lines:
         name, drain, gate, source, bulk, model, *sizes = line
         values = dict(word.split("=") for word in sizes)
-        assert set(values) == {"w", "l", "m"}
+        assert set(values) == {"w", "l", "ad", "as", "pd", "ps", "m"}
         side, weight = name[2], name[3]
         role = "input" if name[1] == "I" else "cascode"
         units = int(hand.entry(params, ("path_a", "segments", weight), "params.tcl"))

@@ -207,9 +207,9 @@ def stand_in_run(folder):
             pytest.fail(f"the stability bench includes {match[1]}, which is not at {path} (run make build)")
         return path.read_text()
 
-    body = re.sub(r"(?m)^\.include\s+(\S+)\s*$", inline, body)
+    body = re.sub(r"(?m)^[ \t]*\.include\s+(\S+)\s*$", inline, body)
     (folder / "run.sp").write_text(f"{title}\n.param vdd=3.3\n.include cells.spice\n{body}")
-    (folder / "cells.spice").write_text((CASES / "loop_cut_cells.spice").read_text())
+    (folder / "cells.spice").write_text((CASES / "stability_cells.spice").read_text())
     run_deck(folder / "run.sp", folder)
     return folder
 
@@ -237,7 +237,7 @@ def test_command_catches_a_doubled_crossing(capsys, tmp_path):
 
 def test_ngspice_failure_fails(tmp_path):
     folder = stand_in_run(tmp_path)
-    (folder / "cells.spice").write_text((CASES / "loop_cut_cells.spice").read_text().replace("GCHANNEL d s g s 0.5m",
-                                                                                            "GCHANNEL d s g"))
+    (folder / "cells.spice").write_text((CASES / "stability_cells.spice").read_text().replace("GCHANNEL d s g s 0.5m",
+                                                                                             "GCHANNEL d s g"))
     with pytest.raises(loop_cut.CheckError, match="ngspice failed"):
         loop_cut.run_cut(folder)

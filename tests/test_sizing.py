@@ -78,10 +78,19 @@ def fingers(lines, prefix):
     return sum(1 for words in lines if re.fullmatch(rf"{prefix}_\d+", words[0]))
 
 
+def committed_options():
+    """The options that the committed params.tcl names in its header, such as -output-pf."""
+    header = re.search(r"(?m)^# Written by design/sizing\.tcl(.*?) from ", PARAMS.read_text())
+    assert header, f"{PARAMS} names no sizing command in its header"
+    return header[1].split()
+
+
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sized")
-    done = size("-out", folder)
+    options = committed_options()
+    print(f"sizing with {options or 'no options'}, as the committed params name")
+    done = size("-out", folder, *options)
     assert done.returncode == 0, done.stderr
     return folder, done.stdout
 
@@ -146,6 +155,24 @@ def test_load_file_holds_both_loads(sized):
     assert 0 < values["load200"] < 0.5e-12
 
 
+def test_measured_output_capacitance_takes_the_place_of_the_estimate(sized, tmp_path):
+    # A measured value moves both tank capacitors by exactly its difference from the value used before
+    folder, output = sized
+    used = float(re.search(r"output capacitance [\d.]+ pF from the fingers, ([\d.]+) pF used", output)[1])
+    done = size("-output-pf", "0.2", "-out", tmp_path)
+    assert done.returncode == 0, done.stderr
+    text = (tmp_path / "load.inc").read_text()
+    assert "Written by design/sizing.tcl -output-pf 0.2." in text
+    assert "less the driver output capacitance of 0.2000 pF (code 7, tt, measured on the block" in text
+    assert "-output-pf 0.2 from" in (tmp_path / "params.tcl").read_text()
+    for name in ("load200", "load100"):
+        pattern = rf"(?ms)^\.subckt {name} .*?^CD outp outn ([\d.]+)p$"
+        before = float(re.search(pattern, (folder / "load.inc").read_text())[1])
+        after = float(re.search(pattern, text)[1])
+        print(f"{name}: C {before} pF with {used} pF of output, {after} pF with 0.2 pF")
+        assert before - after == pytest.approx(0.2 - used, abs=2e-4)
+
+
 def test_sizing_refuses_a_load_past_the_gain_limit(sized, tmp_path):
     folder, output = sized
     smallest = float(re.search(r"smallest load for 10 dB is ([\d.]+) ohm", output)[1])
@@ -206,6 +233,9 @@ def test_sizing_refuses_when_ss_never_compresses(tmp_path):
     (("-load", "0"), "-load must be a positive resistance in ohms, not '0'"),
     (("-load",), "usage: tclsh design/sizing.tcl"),
     (("-loud", "100"), "usage: tclsh design/sizing.tcl"),
+    (("-output-pf", "0.13pF"), "-output-pf must be a positive capacitance in pF, not '0.13pF'"),
+    (("-output-pf", "-0.1"), "-output-pf must be a positive capacitance in pF, not '-0.1'"),
+    (("-output-pf",), "usage: tclsh design/sizing.tcl"),
 ])
 def test_sizing_fails_on_a_garbled_option(options, message, tmp_path):
     done = size("-out", tmp_path, *options)

@@ -1,0 +1,2 @@
+* IREF include without the parameter
+.param iref_ua=100

@@ -62,6 +62,8 @@ Two runs of one configuration cannot share an output folder, so give a second on
 
 Until the block's layout exists, every bench of `signoff/driver_pair.toml` runs on the schematic netlist at tt, ss and ff. Each bench loads each path with the parallel RLC of `benches/load.inc` and feeds each path's drains through its own pin (VDDA, VDDB), so the drain current is read apart from the bias current in VDD.
 
+The load's capacitance is the tank's less the driver output capacitance of one path at code 7 and tt. It is measured on the block by `checks/output_capacitance.py` (Im(Y)/w between OUTP and OUTN at 2.4 GHz) and given to the sizing as `tclsh design/sizing.tcl -output-pf 0.1272`, and `tests/test_output_capacitance.py` holds the committed value within 10 fF of a fresh measurement.
+
 Each bench takes its reference current from `build/schematic/bias.inc`, which `design/schematic.tcl` writes from the `bias/iref` entry of `params.tcl`. Run `make build` before `signoff sim`, or the bench stops at the missing include.
 
 | Bench | What it runs | Figures | Hand check after sign-off |
@@ -69,7 +71,7 @@ Each bench takes its reference current from `build/schematic/bias.inc`, which `d
 | `ac` | AC at 2.4 GHz, code 7, 200 ohm | gain and phase of each path, quiescent current, `bias_headroom_v` (least Vds less Vdsat of the bias devices, probed by `build/schematic/headroom.inc`) | `checks/hand_block.py`, which also holds the side current at tt, ss and ff within 5 % of IREF times the mirror ratio |
 | `isolation` | AC with one path at code 0 and the other at code 7 | `off_isolation_db` | none yet |
 | `compression` | one transient ladder of 0.5 dB steps into 100 ohm, each step read by windowed integrals (`step_measures.inc`) | `op1db_dbm`, `idd_ma`, `drain_eff_pct`, `vmax_thin_v`, `vgs_max_thick_v` | `checks/hand_block.py` |
-| `stability` | closed-loop impedances of the VB loop, from which `loop_probe.inc` takes the return ratio | `bias_pm_deg`, `bias_ugf_mhz`, `bias_loop_gain_db` | `checks/loop_cut.py`, which cuts the loop in a copy of the netlist |
+| `stability` | closed-loop impedances of the VB loop, from which `loop_probe.inc` takes the return ratio, then S parameters from 10 MHz to 20 GHz through the ideal baluns of `balun.inc`, differential and common mode, at codes 7 and 1 on each path, with a package of 1 nH and 0.1 ohm at VSS, VDD, VDDA and VDDB | `bias_pm_deg`, `bias_ugf_mhz`, `bias_loop_gain_db`, `mu_min` and the least mu of each mode, code and path with its frequency (`mu_factor.inc`) | `checks/loop_cut.py`, which cuts the loop in a copy of the netlist; `tests/test_stability.py` holds `mu_factor.inc` to hand values on a matched pad, a negative resistance and other two-ports |
 | `startup` | VDD ramped in 1 us, with IREF from the start and 2 us later | `vmax_thin_v` over power-up, `vb_peak_v`, `feed_peak_ma` | `checks/startup_check.py` |
 | `modes` | one transient with the mode decoder under `d_cosim`, a 10 mV drive and eleven windows of 47 carrier cycles: codes 0 to 7 with both paths on, path B alone and path A alone at code 7, then both at code 7, so that path B switches on while path A holds | the gain of each path at each code (`gain_a_code3_db` and so on), `min_step_db`, `map_errors`, `switch_dip_db`, `vcg_droop_v` | `checks/hand_block.py`, which holds the gain of each path at code 3 to the gm of its enabled fingers and the load, and `checks/droop_hand.py`, which holds `vcg_droop_v` to charge sharing between the reservoir and the weight 4 lines |
 | `code_step` | both paths switched from code 3 to 4 and held 480 cycles, run by `make characterise` only, because no row reads it | `vcg_droop_v`, `vcasc_droop_v`, `vcg_recovery_cycles` | `checks/droop_hand.py` |
@@ -87,12 +89,12 @@ The stress probes of `compression` and `startup` come from one include, `benches
 | `layout/segment_array.tcl` | the segment array of one path, drawn from its `params.tcl` entry |
 | `layout/requirements.tcl` | the rings and shields that the layout check asks for |
 | `design/unit_finger.sp`, `design/unit_finger.tsv` | the unit-finger deck and the table it measured at tt, ss and ff |
-| `design/sizing.tcl` | derives the sizes from the unit-finger table and writes `design/params.tcl` and `benches/load.inc` |
+| `design/sizing.tcl` | derives the sizes from the unit-finger table and writes `design/params.tcl` and `benches/load.inc`; with `-output-pf` it takes the driver output capacitance measured on the block in place of its finger estimate |
 | `design/params.tcl` | the sizes of both paths and the bias, written by `tclsh design/sizing.tcl` |
-| `design/schematic.tcl` | writes the schematic netlists of the block and of the segment array from `params.tcl`, apart from the layout code, and the benches' `bias.inc` |
+| `design/schematic.tcl` | writes the schematic netlists of the block and of the segment array from `params.tcl`, apart from the layout code, and the benches' `bias.inc`; every MOS device carries the drain and source areas and perimeters of the diffusion that the library draws, computed from the rule table `lib/lortile/rules.tcl` |
 | `schematic/driver_pair.sym` | the xschem symbol of the block |
 | `benches/` | ngspice testbenches, with `load.inc` written by the sizing script |
-| `checks/` | the layout check (`layout_check.py`, run with the KLayout Python in `$PYTHON_EXE`) and the hand checks of the bench figures, which `make signoff` runs after each configuration (`hand.py`, `mirror_hand.py`, `coupling_hand.py`, `hand_block.py`, `droop_hand.py`, `loop_cut.py`, `startup_check.py`) |
+| `checks/` | the layout check (`layout_check.py`, run with the KLayout Python in `$PYTHON_EXE`) and the hand checks of the bench figures, which `make signoff` runs after each configuration (`hand.py`, `mirror_hand.py`, `coupling_hand.py`, `hand_block.py`, `droop_hand.py`, `loop_cut.py`, `startup_check.py`), and the output capacitance measurement `output_capacitance.py`, which `make test` runs through its test |
 | `signoff/` | sign-off configurations, the locked limits copy and `pending` |
 | `tests/` | pytest tests, with their inputs in `cases/` and the shared loader of the check modules in `conftest.py` |
 | `doc/` | the bias design (`bias.md`), the design review table, the time budget and the note on shielded lines |

@@ -12,7 +12,7 @@ Time it and record it in the table at the end each time a bench, fault, corner o
 
 | Item | ngspice runs or tool passes per CI | Estimate on one core | Exists today |
 | --- | --- | --- | --- |
-| ac, isolation, stability | 3 corners each, 9 runs | 2 min | ac and isolation; stability with the VB loop probe only (about 6 s a run), no S-parameters yet |
+| ac, isolation, stability | 3 corners each, 9 runs | 2 min | all three; stability with the VB loop probe and 8 S-parameter sweeps of 4 ports takes 42 to 46 s a run (a sweep with 8 ports took about 3 times as long) |
 | compression | 3 runs, and 2 more at tt for 3.0 V and 3.6 V | 14 min | all 5 (row supply_current_range), 312 cycles and 1.7 to 2.5 min each on the schematic; the cut to about 216 cycles misreads op1db (pending) |
 | startup | 3 runs, each with IREF early and late | 4 min | yes, 1.2 to 1.4 min a run on the schematic |
 | code change from 3 to 4 (`code_step`) | 3 runs | 2 min | yes, 0.5 to 0.7 min a run on the schematic; the vcg_droop row now reads the modes bench, and `code_step` stays as its second simulation |
