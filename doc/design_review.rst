@@ -94,7 +94,7 @@ The block's schematic was probed in short runs, and the plan's bias, load, opera
    * - S2
      - The even mode is undamped
      - The stability row in common mode at tt, ss and ff.
-     - Open, and missed on the schematic. The stability bench now takes S parameters from 10 MHz to 20 GHz through ideal baluns, with the 200 ohm load and the package at VSS, VDD, VDDA and VDDB. Common-mode mu at code 7 falls to -0.93, -0.95 and -0.92 at tt, ss and ff, near 5 to 6 GHz, and common-mode |S11| reaches 4.8 near 11 GHz, a negative resistance at the inputs. Without the VSS package it is still 0.968 at 4.2 GHz. Four output dampers of the planned form (two capacitors to a midpoint and a resistor to VSS, from 0.25 pF with 100 ohm to 2 pF with 10 ohm) were tried in the bench at tt and raised the code 7 figure only to between -0.91 and -0.72, so the even mode is not held by the output tank alone. No damper is built into the block yet (runs outside CI, ``signoff sim`` of the stability bench).
+     - Open, and missed on the schematic. The stability bench now takes S parameters from 10 MHz to 20 GHz through ideal baluns, with the 200 ohm load and the package at VSS, VDD, VDDA and VDDB. Common-mode mu at code 7 falls to -0.93, -0.95 and -0.92 at tt, ss and ff, near 5 to 6 GHz, and common-mode |S11| reaches 4.8 near 11 GHz, a negative resistance at the inputs. Without the VSS package it is still 0.968 at 4.2 GHz. Dampers of the planned form (two capacitors to a midpoint and a resistor to VSS) were tried in the bench at tt. At the outputs alone, from 0.25 pF with 100 ohm to 2 pF with 10 ohm, they raised the code 7 figure only to between -0.91 and -0.72, so the even mode is not held by the output tank. At the inputs alone 2 pF with 10 ohm gave 0.17. At both, 4 pF with 10 ohm at the inputs and 2 pF with 10 ohm at the outputs gave 0.998 at 1.3 GHz, where the ports are almost lossless, but cut differential |S21| from 12.1 to 3.2 dB before the tank was retuned. No damper is built into the block yet (runs outside CI, ``signoff sim`` of the stability bench and single ngspice runs of its deck).
    * - S3
      - The schematic has no junction capacitance
      - A test of the schematic's areas against the drawn cell, and the load capacitance test after extraction.
@@ -110,7 +110,7 @@ The block's schematic was probed in short runs, and the plan's bias, load, opera
    * - S6
      - A drain-to-VSS damper costs compression
      - The op1db row at ss after any damper.
-     - Open. No damper is built. The trial dampers of S2 were judged by mu alone, since none held the even mode, and op1db at ss was not run with them.
+     - Open. No damper is built. The trial dampers of S2 were judged by mu and by differential |S21|, and op1db at ss was not run with them.
    * - S7
      - A PMOS pass device overstresses the inputs at start-up
      - The startup bench against the thin-oxide stress row, and the VCG loop's phase-margin row.
