@@ -1,5 +1,5 @@
 * Bench loads of the driver pair
-* Written by design/sizing.tcl -output-pf 0.1272. Parallel RLC across the outputs with Q 8 at 2.4 GHz, the
+* Written by design/sizing.tcl -output-pf 0.1272 -array 6,56,8,137.5. Parallel RLC across the outputs with Q 8 at 2.4 GHz, the
 * inductance split into two halves that also feed the drains from the supply pin.
 * The capacitance is less the driver output capacitance of 0.1272 pF (code 7, tt, measured on the block by checks/output_capacitance.py).
 

@@ -14,7 +14,7 @@ foreach node xdut.xpath_b.gp xdut.xpath_b.gn xdut.xpath_b.xp1 xdut.xpath_b.xp2 x
   let probe = abs(v($node))
   let thin = (thin + probe + abs(thin - probe)) / 2
 end
-foreach node xdut.vb xdut.xbias.xr xdut.xbias.xf xdut.xbias.xp xdut.xbias.xs xdut.xbias.xv xdut.xbias.xrep xdut.xbias.s1
+foreach node xdut.vb xdut.xbias.xr xdut.xbias.xf xdut.xbias.xp xdut.xbias.xs xdut.xbias.xv xdut.xbias.xrep
   let probe = abs(v($node))
   let thin = (thin + probe + abs(thin - probe)) / 2
 end
@@ -87,7 +87,7 @@ foreach source xdut.xbias.prm xdut.xbias.ppm xdut.xbias.psm
 end
 let probe = abs(v(xdut.vcasc) - v(xdut.xbias.xrep))
 let thick = (thick + probe + abs(thick - probe)) / 2
-let probe = abs(v(xdut.vcasc) - v(xdut.xbias.s2))
+let probe = abs(v(xdut.xbias.s1))
 let thick = (thick + probe + abs(thick - probe)) / 2
 let probe = abs(v(xdut.xbias.vfg) - v(xdut.vcasc))
 let thick = (thick + probe + abs(thick - probe)) / 2

@@ -428,12 +428,13 @@ proc bias_circuit {params} {
     lappend lines {*}[capacitor_lines XCC [capacitor $bias bias compensation] DREP VSS]
     lappend lines {*}[capacitor_lines XCB [capacitor $bias bias vb_decap] VB VSS]
 
-    # Stack from ground: replica diode, resistor, thick diode to VCASC, matched follower
+    # Stack from ground: thick diode, then a resistor to VCASC, and the matched follower
     # The matched follower's drain sits a resistor's drop above its gate, because a native
     # device as a diode would leave its own Vdsat no margin when warm.
-    lappend lines {*}[finger_lines XSD [count $stack bias/stack diode_fingers] S1 S1 VSS VSS $replica_input]
-    lappend lines [resistor_line XSR [entry $stack bias/stack resistor] S2 S1 bias/stack/resistor]
-    lappend lines {*}[finger_lines XSC [count $stack bias/stack cascode_fingers] VCASC VCASC S2 VSS $replica_cascode]
+    set stack_diode [entry $stack bias/stack diode]
+    lappend lines {*}[finger_lines XSD [count $stack_diode bias/stack/diode fingers] S1 S1 VSS VSS \
+        [device_in $stack_diode bias/stack/diode]]
+    lappend lines [resistor_line XSR [entry $stack bias/stack resistor] VCASC S1 bias/stack/resistor]
     lappend lines {*}[finger_lines XSF [count $followers bias/followers matched] VFD VFG VCASC VCASC $follower_device]
     lappend lines [resistor_line XSL [entry $followers bias/followers drain_shift] VFD VFG bias/followers/drain_shift]
     lappend lines {*}[capacitor_lines XCA [capacitor $bias bias vcasc_decap] VCASC VSS]

@@ -18,20 +18,27 @@ set budget(gain_margin_db) 3.0
 set budget(current_margin_ma) 1.0
 set budget(op1db_margin_db) 0.7
 
-# The quasi-static estimate reads the path current at the 1 dB drive 0.3 to
-# 0.55 mA under the block at tt with 3.6 V, the worst supply, and op1db at ss
-# within 0.2 dB of it either way (compression runs at VX 0.68, 0.69 and 0.70 V).
-# The estimates carry these allowances before they meet the limits.
-set budget(current_allowance_ma) 0.4
-set budget(op1db_allowance_db) 0.0
+# The quasi-static estimate lets VX follow the current within the cycle, which
+# the intermediate node's capacitance prevents at 2.4 GHz, so it compresses
+# early. In compression runs of the block at VX 0.655 V and 0.676 V it read the
+# path current at the 1 dB drive 1.4 to 1.7 mA under the block at tt with
+# 3.6 V and 2.8 to 3.1 mA under it at tt with -40 C and 3.6 V. It read op1db
+# at ss 0.4 to 0.6 dB over the block, and at -40 C (ff and tt_cold) 0.7 to
+# 1.7 dB under it. The estimates carry these allowances before they meet the
+# limits, the cold figures the sum of both of theirs.
+set budget(current_allowance_ma) 1.7
+set budget(cold_current_allowance_ma) 1.4
+set budget(op1db_allowance_db) 0.4
+set budget(cold_op1db_allowance_db) 0.6
 set budget(thin_v) 1.95
 set budget(thick_vgs_v) 5.5
 
 # Corners, carrier and load
-# The table also holds ss at -40 C and 3.0 V, where the stack and the followers sit
-# highest under the supply, for the headroom of the bias.
+# The table also holds ss at -40 C and 3.0 V, for the headroom of the followers
+# and the VB level shift, and tt at -40 C and 3.6 V, where the path current at
+# the 1 dB drive ran highest.
 set corners {tt {process tt vdd 3.3 temp 27} ss {process ss vdd 3.0 temp 85} ff {process ff vdd 3.6 temp -40}
-    ss_cold {process ss vdd 3.0 temp -40}}
+    ss_cold {process ss vdd 3.0 temp -40} tt_cold {process tt vdd 3.6 temp -40}}
 set frequency 2.4e9
 set omega [expr {2 * acos(-1) * $frequency}]
 set quality 8.0
@@ -52,11 +59,11 @@ set cascode_ratio_max 2.0
 set coupling_loss_db 1.0
 set bias_resistor_ratio 50.0
 set cg_decap_ratio 2.0
-set reservoir_ratio 20.0
+set reservoir_ratio 45.0
 set droop_v 0.1
 
-# Size the reservoir for 90 mV of charge sharing at the highest VCG, that of ss
-# at -40 C. Sized at the VCG of tt, it let code_step droop 92 mV there.
+# Size the reservoir for 90 mV of charge sharing at the highest VCG of the
+# table's corners. Sized at the VCG of tt, it let code_step droop 92 mV at ss, -40 C.
 set droop_design_v 0.09
 set enable_rc_ns 1.0
 
@@ -65,13 +72,22 @@ set enable_rc_ns 1.0
 set enable_rc_design 0.45
 set enable_fanout 4.0
 set stack_current_ua 50.0
+
+# The stack's thick diode runs at about five times the current per square of
+# the segments' cascodes. The difference of the two Vgs grows with temperature,
+# so VX falls when cold, where the gain and with it the current at the 1 dB
+# drive rise. At 1 um length the difference also holds over process, where a
+# 0.5/0.5 um diode put VX about 0.1 V lower at ff than at ss.
+set stack_finger {device nfet_g5v0d10v5 w 1.2 l 1}
 set follower_density 0.3
 set follower_finger {device nfet_05v0_nvt w 5 l 1.5}
 set vcg_follower_ua 100.0
 set vb_follower {w 4 l 0.5 fingers 4 ua 100.0}
 set headroom_margin_v 0.1
 set vx_ceiling 1.1
-set vx_span 0.1
+# VX walks down to 0.2 V under the highest that the bias holds, because the
+# stack lifts VX at ss by about 0.06 V over tt and the headroom binds at ss.
+set vx_span 0.2
 set loop_pole_ratio 2.5
 set sink {input {device nfet_01v8 w 2 l 1} cascode {device nfet_g5v0d10v5 w 2 l 0.5} ref_fingers 4}
 
@@ -94,11 +110,6 @@ set source_body_v 0.06
 set drain_shift_v 0.15
 set drain_shift_ua 25.0
 
-# The thick diode of the stack has its drain on its gate, about 1.2 V, where the
-# table's cascode rows hold the drain at VDD. DIBL adds about 40 mV to its Vgs
-# (block at tt). The segments' cascodes, drained at VDD, see no such shift.
-set stack_dibl_v 0.04
-
 # The segments' cascodes have VDD at their drains and the replica's about 1 V
 # less, so DIBL holds the segments' VX about 25 mV over the replica's and their
 # current about 2 % over the ratio (tt, ss, ff, ss at -40 C and ff at 85 C, the
@@ -117,7 +128,7 @@ set poly(head_ohm) 960.0
 set poly(min_l) 0.5
 
 set table_columns {corner device w_um l_um vds_v vsb_v vgs_v id_ua gm_us gds_us cgs_ff cgd_ff cdd_ff css_ff}
-set table_devices {input cascode follower pullup pulldown mirror_p mirror_n}
+set table_devices {input cascode follower pullup pulldown mirror_p mirror_n stack}
 
 proc fail {message} {
     puts stderr "sizing: $message"
@@ -130,7 +141,7 @@ proc say {message} {
 }
 
 proc usage {} {
-    fail "usage: tclsh design/sizing.tcl ?-table FILE? ?-load OHMS? ?-out DIR? ?-output-pf PF? ?-measure?"
+    fail "usage: tclsh design/sizing.tcl ?-table FILE? ?-load OHMS? ?-out DIR? ?-output-pf PF? ?-array WIN,FINGERS,WC,UA? ?-measure?"
 }
 
 proc db {ratio} {
@@ -525,41 +536,26 @@ proc mim_pf {cap} {
     return [expr {[dict get $cap count] * $mim(density_ff) * $side_w * $side_l / 1000.0}]
 }
 
-# Thin diode of the VCASC stack, its drain on its gate, at a corner
-proc stack_diode {corner win count} {
-    global stack_current_ua stack_diode_cache
-    set key $corner|$win|$count
+# Thick diode of the VCASC stack, its drain on its gate, at a corner
+proc stack_diode {corner count} {
+    global stack_current_ua stack_finger stack_diode_cache
+    set key $corner|$count
     if {![info exists stack_diode_cache($key)]} {
-        set diode 0.7
-        for {set pass 0} {$pass < 6} {incr pass} {
-            set diode [gate_for $corner input $win $diode id [expr {$stack_current_ua / $count}]]
-        }
-        set stack_diode_cache($key) $diode
+        set stack_diode_cache($key) [gate_for $corner stack [dict get $stack_finger w] 0 id [expr {$stack_current_ua / $count}]]
     }
     return $stack_diode_cache($key)
 }
 
-# Node under the stack's thick diode when its gate and drain sit at VCASC
-proc stack_node {corner wc vcasc} {
-    global stack_current_ua stack_dibl_v
-    set node [expr {$vcasc - 1.2}]
-    for {set pass 0} {$pass < 5} {incr pass} {
-        set node [expr {$vcasc - [gate_for_fast $corner $wc $node $stack_current_ua] - $stack_dibl_v}]
-    }
-    return $node
-}
-
-# Stack that sets VX at tt: the fewest thin diode fingers that leave the resistor its shortest length
+# Stack that sets VX at tt: the fewest diode fingers that leave the resistor its shortest length
 proc stack_design {win wc vx finger_ua} {
     global stack_current_ua poly
     set vcasc [expr {$vx + [gate_for_fast tt $wc $vx $finger_ua]}]
-    set node [stack_node tt $wc $vcasc]
     set resistor_min [expr {$poly(head_ohm) + $poly(ohm_per_um) * $poly(min_l)}]
-    foreach count {1 2 4 8 16 32} {
-        set diode [stack_diode tt $win $count]
-        set resistor [expr {($node - $diode) / ($stack_current_ua * 1e-6)}]
+    foreach count {1 2 4 8} {
+        set diode [stack_diode tt $count]
+        set resistor [expr {($vcasc - $diode) / ($stack_current_ua * 1e-6)}]
         if {$resistor >= $resistor_min} {
-            return [dict create fingers $count diode $diode resistor $resistor vcasc $vcasc node $node]
+            return [dict create fingers $count diode $diode resistor $resistor vcasc $vcasc]
         }
     }
     return {}
@@ -567,9 +563,8 @@ proc stack_design {win wc vx finger_ua} {
 
 # VX and VCASC that a stack gives at a corner, VCG following VCASC
 proc stack_vx {corner win wc finger_ua stack} {
-    global stack_current_ua stack_dibl_v
-    set node [expr {[stack_diode $corner $win [dict get $stack fingers]] + $stack_current_ua * 1e-6 * [dict get $stack resistor]}]
-    set vcasc [expr {$node + [gate_for_fast $corner $wc $node $stack_current_ua] + $stack_dibl_v}]
+    global stack_current_ua
+    set vcasc [expr {[stack_diode $corner [dict get $stack fingers]] + $stack_current_ua * 1e-6 * [dict get $stack resistor]}]
     set vx [expr {$vcasc - 1.2}]
     for {set pass 0} {$pass < 6} {incr pass} {
         set vx [expr {$vcasc - [gate_for_fast $corner $wc $vx $finger_ua]}]
@@ -603,8 +598,8 @@ proc stack_fits {win wc finger_ua stack} {
 }
 
 # Intermediate node at tt that the bias stack can hold at ss, warm and cold
-# The stack's weakly inverted diode lifts VX by about 0.1 V from 85 C to -40 C,
-# so the cold check runs on the stack itself.
+# VX moves by about 0.15 V from 85 C to -40 C with the stack's diode, so each
+# check runs on the stack itself.
 proc headroom_vx {win wc finger_ua} {
     global vx_ceiling headroom_cache
     set key $win|$wc|$finger_ua
@@ -746,14 +741,24 @@ proc evaluate {win multiple wc finger_ua gain_load {lower 0.0}} {
     if {$fast eq ""} {
         return [reject "without a 1 dB point at ff"]
     }
+    set cold [at_corner tt_cold $win $fingers $wc $finger_ua [lindex [stack_vx tt_cold $win $wc $finger_ua $stack] 0] $gain_load]
+    if {$cold eq ""} {
+        return [reject "without a 1 dB point at tt_cold"]
+    }
     dict set candidate tt $typical
     dict set candidate ss $slow
     dict set candidate ff $fast
+    dict set candidate tt_cold $cold
     dict set candidate stack $stack
     foreach {key pick} {gain_db min gain_ms min op1db min thin max side_dc_ma max} {
-        dict set candidate $key [expr "$pick\([dict get $typical $key], [dict get $slow $key], [dict get $fast $key]\)"]
+        set values [lmap drive [list $typical $slow $fast $cold] {dict get $drive $key}]
+        dict set candidate $key [tcl::mathfunc::$pick {*}$values]
     }
-    dict set candidate dc_ma [expr {2.0 * [dict get $candidate side_dc_ma] + $bias_ma / 2.0}]
+    dict set candidate op1db [expr {min([dict get $typical op1db], [dict get $slow op1db], \
+        [dict get $fast op1db] + $budget(cold_op1db_allowance_db), [dict get $cold op1db] + $budget(cold_op1db_allowance_db))}]
+    set warm_ma [expr {2.0 * max([dict get $typical side_dc_ma], [dict get $slow side_dc_ma], [dict get $fast side_dc_ma])}]
+    set cold_ma [expr {2.0 * [dict get $cold side_dc_ma] + $budget(cold_current_allowance_ma)}]
+    dict set candidate dc_ma [expr {max($warm_ma, $cold_ma) + $bias_ma / 2.0}]
     return $candidate
 }
 
@@ -802,7 +807,11 @@ proc walk_vx {win multiple wc finger_ua gain_load} {
 }
 
 # Search the arrays, bias points, cascode widths and VX
-proc search {gain_load} {
+# An array held by -array keeps only its own input width, finger count, cascode width and finger current.
+# The allowances hold only near the array and bias point that they were
+# calibrated on. Unheld, the search ranks 112.5 uA a finger first, which read
+# 24.92 mA at tt, -40 C, 3.6 V in the block against 23.78 mA estimated.
+proc search {gain_load {held {}}} {
     global fingers_per_unit group_units array_multiples budget cascode_ratio_max
     set candidates {}
     foreach win [widths input] {
@@ -815,6 +824,9 @@ proc search {gain_load} {
                     continue
                 }
                 for {set step [expr {int(ceil($low_ua / 12.5))}]} {12.5 * $step <= $high_ua} {incr step} {
+                    if {$held ne "" && [list $win $fingers $wc [expr {12.5 * $step}]] != $held} {
+                        continue
+                    }
                     set kept [walk_vx $win $multiple $wc [expr {12.5 * $step}] $gain_load]
                     if {$kept ne ""} {
                         lappend candidates $kept
@@ -890,10 +902,11 @@ set out {}
 set gain_load $limit(gain_load)
 set measure 0
 set measured_pf {}
+set held_text {}
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set word [lindex $argv $index]
     switch -- $word {
-        -table - -load - -out - -output-pf {
+        -table - -load - -out - -output-pf - -array {
             if {$index + 1 >= [llength $argv]} {
                 usage
             }
@@ -903,6 +916,7 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
                 -load { set gain_load $value }
                 -out { set out $value }
                 -output-pf { set measured_pf $value }
+                -array { set held_text $value }
             }
         }
         -measure {
@@ -918,6 +932,15 @@ if {![string is double -strict $gain_load] || $gain_load <= 0} {
 }
 if {$measured_pf ne "" && (![string is double -strict $measured_pf] || $measured_pf <= 0)} {
     fail "-output-pf must be a positive capacitance in pF, not '$measured_pf'"
+}
+set held {}
+if {$held_text ne ""} {
+    set parts [split $held_text ,]
+    if {[llength $parts] != 4 || [lsearch -not [lmap part $parts {expr {[string is double -strict $part] && $part > 0}}] 1] >= 0} {
+        fail "-array must be the input width, fingers a side, cascode width and finger current, such as 6,56,8,137.5, not '$held_text'"
+    }
+    set held [lmap part $parts {expr {double($part)}}]
+    lset held 1 [expr {int([lindex $held 1])}]
 }
 if {$out eq ""} {
     set params_file [file join $root design params.tcl]
@@ -990,7 +1013,10 @@ say [format "the matched follower's drain sits %.2f V over its gate, and the cop
 
 # Search the arrays, bias points, cascode widths and VX
 set coupling_ratio [expr {pow(10.0, -$coupling_loss_db / 20.0)}]
-set candidates [search $gain_load]
+set candidates [search $gain_load $held]
+if {$held ne ""} {
+    say [format "array held by -array: input %g um x %d, cascode %g um, %g uA a finger; the allowances were calibrated on it" {*}$held]
+}
 if {[llength $candidates] == 0} {
     set reasons [lmap reason [lsort [array names rejected]] {format "%d %s" $rejected($reason) $reason}]
     fail "no array and bias point in the table fits the quiescent range and the stack headroom ([join $reasons {, }])"
@@ -1053,7 +1079,7 @@ say [format "op1db into %g ohm %.1f dBm at tt and %.1f dBm at ss, from %.1f mA a
     [dict get $slow fundamental_ma] $limit(op1db_dbm)]
 say [format "current a path at the 1 dB drive %.2f mA, %.2f mA of it the bias share (limit %.0f mA)" \
     $dc_ma [expr {$bias_ma / 2.0}] $limit(path_ma)]
-say [format "with the allowances: %.2f mA a path at tt and 3.6 V against %.1f mA, op1db %.2f dBm at ss against %.1f dBm, the targets of the margins" \
+say [format "with the allowances: %.2f mA a path at the worst supply and temperature against %.1f mA, op1db %.2f dBm at ss against %.1f dBm, the targets of the margins" \
     [expr {$dc_ma + $budget(current_allowance_ma)}] [expr {$limit(path_ma) - $budget(current_margin_ma)}] \
     [expr {$op1db - $budget(op1db_allowance_db)}] [expr {$limit(op1db_dbm) + $budget(op1db_margin_db)}]]
 
@@ -1070,7 +1096,7 @@ say [format "headroom at %.1f V (ss): drain low point %.2f V at the 1 dB drive l
 
 # Swing of each corner 3 dB past its 1 dB drive
 set cascode_vgs_max 0.0
-foreach corner {tt ss ff} {
+foreach corner {tt ss ff tt_cold} {
     set drive [dict get $chosen $corner]
     set peak [expr {sqrt(2.0) * [dict get $drive amplitude]}]
     set cascode_vgs_max [expr {max($cascode_vgs_max, [dict get $drive vcg] - [dict get $drive vx_low])}]
@@ -1133,7 +1159,7 @@ say [format "level shift under the VB follower %.0f ohm (l %.2f um), bypassed by
 say [format "VB loop: %.2f pF at the replica drain sets %.0f MHz of unity gain, %.2f pF on VB puts the follower pole at %.0f MHz, phase margin about %.0f degrees" \
     [mim_pf $compensation] [expr {$unity_hz / 1e6}] $vb_node_pf [expr {$second_hz / 1e6}] $phase_margin]
 
-# Stack for VCASC, with a thin diode of low enough density to leave room for the resistor
+# Stack for VCASC, a thick diode at high density under a resistor
 set stack [dict get $chosen stack]
 set vcasc [dict get $stack vcasc]
 set stack_fingers [dict get $stack fingers]
@@ -1146,8 +1172,9 @@ set density [expr {$stack_current_ua / ($follower_fingers * [dict get $follower_
 set follower_gate [expr {$vcasc + [gate_for tt follower $follower_w 0 id [expr {$density * $follower_w}]]}]
 set drain_shift_ohm [expr {$drain_shift_v / ($drain_shift_ua * 1e-6)}]
 set drain_shift_length [expr {ceil(100.0 * ($drain_shift_ohm - $poly(head_ohm)) / $poly(ohm_per_um)) / 100.0}]
-say [format "stack at %.0f uA: thin diode of %d fingers at %.3f V, %.0f ohm (l %.2f um), thick diode to VCASC %.3f V, matched follower to %.3f V" \
-    $stack_current_ua $stack_fingers $diode $resistor $stack_length $vcasc $follower_gate]
+say [format "stack at %.0f uA: thick diode of %d x %g/%g um at %.3f V, then %.0f ohm (l %.2f um) to VCASC %.3f V, matched follower to %.3f V" \
+    $stack_current_ua $stack_fingers [dict get $stack_finger w] [dict get $stack_finger l] $diode $resistor $stack_length \
+    $vcasc $follower_gate]
 say [format "followers in their own p-wells: matched %d x %g/%g um, VCG %d x %g/%g um at %.0f uA, %.2f uA/um, native (%s)" \
     $follower_fingers [dict get $follower_finger w] [dict get $follower_finger l] $vcg_fingers \
     [dict get $follower_finger w] [dict get $follower_finger l] $vcg_follower_ua $density [dict get $follower_finger device]]
@@ -1218,12 +1245,20 @@ foreach {weight units} $segments {
         $weight $gates_pf [dict get $decap count] [dict get $decap w] [dict get $decap l] [dict get $line_pf $weight]]
 }
 set largest_line [dict get $line_pf 4]
-set vcg_cold [lindex [stack_vx ss_cold $win $wc $finger_ua [dict get $chosen stack]] 1]
-set reservoir_pf [expr {max($reservoir_ratio * $largest_line, 2.0 * $largest_line * ($vcg_cold - $droop_design_v) / $droop_design_v)}]
+set vcg_high 0.0
+foreach corner [dict keys $corners] {
+    set vcg_corner [lindex [stack_vx $corner $win $wc $finger_ua $stack] 1]
+    if {$vcg_corner > $vcg_high} {
+        set vcg_high $vcg_corner
+        set vcg_high_corner $corner
+    }
+}
+set reservoir_pf [expr {max($reservoir_ratio * $largest_line, 2.0 * $largest_line * ($vcg_high - $droop_design_v) / $droop_design_v)}]
 set reservoir [mim_units $reservoir_pf]
-say [format "VCG reservoir %d x %gx%g um = %.1f pF, %.1f times the largest line, so both paths switching it droop %.3f V at the VCG of ss_cold" \
+say [format "VCG reservoir %d x %gx%g um = %.1f pF, %.1f times the largest line, so both paths switching it droop %.3f V at the VCG of %s, %.3f V, the highest" \
     [dict get $reservoir count] [dict get $reservoir w] [dict get $reservoir l] [mim_pf $reservoir] \
-    [expr {[mim_pf $reservoir] / $largest_line}] [expr {$vcg_cold * 2.0 * $largest_line / ([mim_pf $reservoir] + 2.0 * $largest_line)}]]
+    [expr {[mim_pf $reservoir] / $largest_line}] [expr {$vcg_high * 2.0 * $largest_line / ([mim_pf $reservoir] + 2.0 * $largest_line)}] \
+    $vcg_high_corner $vcg_high]
 set vcasc_decap [mim_units 2.0]
 set follower_cgs_pf [expr {$vcg_fingers * [dict get $follower_finger w] / $follower_w \
     * [finger tt follower $follower_w 0 [expr {$follower_gate - $vcasc}] cgs] / 1000.0}]
@@ -1290,6 +1325,10 @@ foreach {name ohms} [list load200 $gain_load load100 $limit(compression_load)] {
 }
 
 # Write params.tcl, each path with its own entry
+set options_text [expr {$measured_pf eq {} ? {} : " -output-pf $measured_pf"}]
+if {$held_text ne ""} {
+    append options_text " -array $held_text"
+}
 proc cap_text {cap} {
     return "w [dict get $cap w] l [dict get $cap l] count [dict get $cap count]"
 }
@@ -1303,7 +1342,7 @@ set path_lines [list \
 set text [list \
     "# Driver pair sizes" \
     "" \
-    "# Written by design/sizing.tcl[expr {$measured_pf eq {} ? {} : " -output-pf $measured_pf"}] from [file tail $table]. Path A and" \
+    "# Written by design/sizing.tcl$options_text from [file tail $table]. Path A and" \
     "# path B keep their own entries, so a change to one path reaches that path alone." \
     "# A unit is two input fingers under two cascode fingers, and each segment" \
     "# weight maps to its units per side. Voltages are the tt design values, IREF" \
@@ -1323,7 +1362,7 @@ set text [list \
     "        replica {input {device nfet_01v8 w [format %g $win] l [format %g $lengths(input)]} cascode {device nfet_g5v0d10v5 w [format %g $wc] l [format %g $lengths(cascode)]} fingers $replica_fingers}" \
     "        vb_follower {device nfet_g5v0d10v5 w [dict get $vb_follower w] l [dict get $vb_follower l] fingers [dict get $vb_follower fingers]}" \
     "        level_shift {resistor {device res_high_po_0p35 l [format %.2f $shift_length]} bypass {[cap_text $shift_bypass]}}" \
-    "        stack {diode_fingers $stack_fingers resistor {device res_high_po_0p35 l [format %.2f $stack_length]} cascode_fingers 1}" \
+    "        stack {diode {$stack_finger fingers $stack_fingers} resistor {device res_high_po_0p35 l [format %.2f $stack_length]}}" \
     "        followers {device [dict get $follower_finger device] w [dict get $follower_finger w] l [dict get $follower_finger l] matched $follower_fingers vcg $vcg_fingers drain_shift {device res_high_po_0p35 l [format %.2f $drain_shift_length]}}" \
     "        sink {input {[dict get $sink input]} cascode {[dict get $sink cascode]} reference [dict get $sink ref_fingers] [join [lmap key {feed vpc shift vcg vb} {list $key [dict get $sinks $key]}]]}" \
     "        source {device [dict get $source_finger device] w [format %g $source_w] l [dict get $source_finger l] reference $reference_fingers replica $replica_source stack $stack_source}" \
@@ -1350,7 +1389,7 @@ say "wrote $params_file"
 # Write the bench loads
 set text [list \
     "* Bench loads of the driver pair" \
-    "* Written by design/sizing.tcl[expr {$measured_pf eq {} ? {} : " -output-pf $measured_pf"}]. Parallel RLC across the outputs with Q [format %g $quality] at [format %g [expr {$frequency / 1e9}]] GHz, the" \
+    "* Written by design/sizing.tcl$options_text. Parallel RLC across the outputs with Q [format %g $quality] at [format %g [expr {$frequency / 1e9}]] GHz, the" \
     "* inductance split into two halves that also feed the drains from the supply pin." \
     [format "* The capacitance is less the driver output capacitance of %.4f pF (%s)." $output_pf $output_source]]
 foreach {name setting} $loads {

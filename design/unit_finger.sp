@@ -143,6 +143,13 @@ VGM gm 0 0
 VDP dp 0 0
 VDM dm 0 0
 
+* Stack diode finger, drain held at the gate voltage
+XS12 ds12 gs12 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 ad=0.168 as=0.168 pd=1.48 ps=1.48
+VMGS12 gst gs12 0
+VMDS12 dst ds12 0
+VGST gst 0 0
+VDST dst 0 0
+
 .control
 set num_threads=1
 let omega = 2*pi*1e6
@@ -157,6 +164,7 @@ repeat 61
   let vdown = 0.06*const.step
   let vmp = 0.5 + 0.03*const.step
   let vmn = 0.3 + 0.02*const.step
+  let vst = 0.6 + 0.03*const.step
   alter vgin dc = vin
   alter vgca dc = 0.6 + vcas
   alter vgcb dc = 0.8 + vcas
@@ -168,6 +176,8 @@ repeat 61
   alter vdp dc = -vmp
   alter vgm dc = vmn
   alter vdm dc = vmn
+  alter vgst dc = vst
+  alter vdst dc = vst
 
   * Drive the gates for Cgg
   alter @vgin[acmag] = 1
@@ -179,6 +189,7 @@ repeat 61
   alter @vgd[acmag] = 1
   alter @vgp[acmag] = 1
   alter @vgm[acmag] = 1
+  alter @vgst[acmag] = 1
   alter @vxa[acmag] = 0
   alter @vxb[acmag] = 0
   alter @vxc[acmag] = 0
@@ -188,9 +199,10 @@ repeat 61
   alter @vdn[acmag] = 0
   alter @vdp[acmag] = 0
   alter @vdm[acmag] = 0
+  alter @vdst[acmag] = 0
   ac lin 1 1e6 1e6
   set gates = $curplot
-  foreach inst i2a i2b i2c i2d i3a i3b i3c i3d i4a i4b i4c i4d i6a i6b i6c i6d c4a c4b c4c c6a c6b c6c c8a c8b c8c f10 u10 d10 p10 n2
+  foreach inst i2a i2b i2c i2d i3a i3b i3c i3d i4a i4b i4c i4d i6a i6b i6c i6d c4a c4b c4c c6a c6b c6c c8a c8b c8c f10 u10 d10 p10 n2 s12
     let cgg{$inst} = 1e15*abs(imag(i(vmg{$inst})))/const.omega
   end
 
@@ -204,6 +216,7 @@ repeat 61
   alter @vgd[acmag] = 0
   alter @vgp[acmag] = 0
   alter @vgm[acmag] = 0
+  alter @vgst[acmag] = 0
   alter @vsa[acmag] = 1
   alter @vsb[acmag] = 1
   alter @vsc[acmag] = 1
@@ -226,6 +239,7 @@ repeat 61
   alter @vgd[acmag] = 0
   alter @vgp[acmag] = 0
   alter @vgm[acmag] = 0
+  alter @vgst[acmag] = 0
   alter @vxa[acmag] = 1
   alter @vxb[acmag] = 1
   alter @vxc[acmag] = 1
@@ -235,8 +249,9 @@ repeat 61
   alter @vdn[acmag] = 1
   alter @vdp[acmag] = 1
   alter @vdm[acmag] = 1
+  alter @vdst[acmag] = 1
   ac lin 1 1e6 1e6
-  foreach inst i2a i2b i2c i2d i3a i3b i3c i3d i4a i4b i4c i4d i6a i6b i6c i6d c4a c4b c4c c6a c6b c6c c8a c8b c8c f10 u10 d10 p10 n2
+  foreach inst i2a i2b i2c i2d i3a i3b i3c i3d i4a i4b i4c i4d i6a i6b i6c i6d c4a c4b c4c c6a c6b c6c c8a c8b c8c f10 u10 d10 p10 n2 s12
     let cgd{$inst} = 1e15*abs(imag(i(vmg{$inst})))/const.omega
     let cgs{$inst} = {$gates}.cgg{$inst} - cgd{$inst}
     let cdd{$inst} = 1e15*abs(imag(i(vmd{$inst})))/const.omega
@@ -251,7 +266,7 @@ repeat 61
     let gm{$inst} = 1e6*@m.x{$inst}.msky130_fd_pr__nfet_01v8[gm]
     let gds{$inst} = 1e6*@m.x{$inst}.msky130_fd_pr__nfet_01v8[gds]
   end
-  foreach inst c4a c4b c4c c6a c6b c6c c8a c8b c8c d10
+  foreach inst c4a c4b c4c c6a c6b c6c c8a c8b c8c d10 s12
     let id{$inst} = 1e6*@m.x{$inst}.msky130_fd_pr__nfet_g5v0d10v5[id]
     let gm{$inst} = 1e6*@m.x{$inst}.msky130_fd_pr__nfet_g5v0d10v5[gm]
     let gds{$inst} = 1e6*@m.x{$inst}.msky130_fd_pr__nfet_g5v0d10v5[gds]
@@ -273,6 +288,7 @@ repeat 61
   let vgs_down = {$gates}.vdown
   let vgs_mp = -{$gates}.vmp
   let vgs_mn = {$gates}.vmn
+  let vgs_st = {$gates}.vst
   let vds_cas_a = @vtop[dc] - 0.6
   let vds_cas_b = @vtop[dc] - 0.8
   let vds_cas_c = @vtop[dc] - 1.1
@@ -307,6 +323,7 @@ repeat 61
   echo row pulldown 10 0.5 0.05 0 $&vgs_down $&idd10 $&gmd10 $&gdsd10 $&cgsd10 $&cgdd10 $&cddd10 0
   echo row mirror_p 10 1 $&vgs_mp 0 $&vgs_mp $&idp10 $&gmp10 $&gdsp10 $&cgsp10 $&cgdp10 $&cddp10 0
   echo row mirror_n 2 1 $&vgs_mn 0 $&vgs_mn $&idn2 $&gmn2 $&gdsn2 $&cgsn2 $&cgdn2 $&cddn2 0
+  echo row stack 1.2 1 $&vgs_st 0 $&vgs_st $&ids12 $&gms12 $&gdss12 $&cgss12 $&cgds12 $&cdds12 0
   let const.step = const.step + 1
 end
 .endc

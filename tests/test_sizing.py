@@ -176,13 +176,25 @@ def test_measured_output_capacitance_takes_the_place_of_the_estimate(sized, tmp_
 def test_sizing_refuses_a_load_past_the_gain_limit(sized, tmp_path):
     folder, output = sized
     smallest = float(re.search(r"smallest load for 10 dB is ([\d.]+) ohm", output)[1])
-    refused = size("-load", f"{smallest * 0.99:.3f}", "-out", tmp_path / "refused")
+    refused = size("-load", f"{smallest * 0.99:.3f}", "-out", tmp_path / "refused", *committed_options())
     assert refused.returncode != 0
     assert "cannot reach 10 dB" in refused.stderr
     assert not (tmp_path / "refused" / "params.tcl").exists()
-    accepted = size("-load", f"{smallest * 1.01:.3f}", "-out", tmp_path / "accepted")
+    accepted = size("-load", f"{smallest * 1.01:.3f}", "-out", tmp_path / "accepted", *committed_options())
     assert accepted.returncode == 0, accepted.stderr
     assert (tmp_path / "accepted" / "params.tcl").exists()
+
+
+def test_held_array_is_the_chosen_one(sized):
+    folder, output = sized
+    options = committed_options()
+    assert "-array" in options, "the committed params name no held array"
+    held = [float(value) for value in options[options.index("-array") + 1].split(",")]
+    chosen = printed(output, r"chosen: input ([\d.]+) um x (\d+) fingers a side, cascode ([\d.]+) um, ([\d.]+) uA a finger")
+    tried = printed(output, r"(\d+) arrays and bias points tried")
+    print(f"held {held}, chosen {chosen}, {tried[0]:g} tried")
+    assert chosen == held
+    assert tried[0] == 1
 
 
 def test_sizing_fails_on_a_missing_table(tmp_path):
@@ -236,6 +248,10 @@ def test_sizing_refuses_when_ss_never_compresses(tmp_path):
     (("-output-pf", "0.13pF"), "-output-pf must be a positive capacitance in pF, not '0.13pF'"),
     (("-output-pf", "-0.1"), "-output-pf must be a positive capacitance in pF, not '-0.1'"),
     (("-output-pf",), "usage: tclsh design/sizing.tcl"),
+    (("-array", "6,56,8"), "-array must be the input width, fingers a side, cascode width and finger current"),
+    (("-array", "6,56,8,137.5uA"), "not '6,56,8,137.5uA'"),
+    (("-array", "6,56,0,137.5"), "not '6,56,0,137.5'"),
+    (("-array",), "usage: tclsh design/sizing.tcl"),
 ])
 def test_sizing_fails_on_a_garbled_option(options, message, tmp_path):
     done = size("-out", tmp_path, *options)
@@ -293,6 +309,10 @@ CORNER_FIGURES = {"gain_db": (12.5, 11.0, 14.0), "gain_ms": (40.0, 35.0, 45.0), 
                   "thin": (1.10, 1.30, 1.20), "side_dc_ma": (11.0, 12.5, 10.0)}
 WORST_FIGURES = {"gain_db": 11.0, "gain_ms": 35.0, "op1db": 8.5, "thin": 1.30, "side_dc_ma": 12.5}
 
+# The cold corner's figures are never the worst here, and its current stays under the others
+# by more than its own allowance
+COLD_FIGURES = {"gain_db": 15.0, "gain_ms": 50.0, "op1db": 11.0, "thin": 1.05, "side_dc_ma": 9.0}
+
 # The feed of the PMOS mirror (50 uA), the VPC branch (25 uA), the replica's copy (two fingers at
 # 137.5 uA, 2 % under), the stack and its drain shift (50 and 25 uA) and both followers (100 uA
 # each) draw 0.6195 mA, half of it a path
@@ -309,6 +329,7 @@ proc at_corner {corner args} {return [dict get $::figures $corner]}
 def test_evaluate_keeps_the_worst_corner(order, tmp_path):
     figures = {corner: {key: values[position] for key, values in CORNER_FIGURES.items()}
                for corner, position in zip(("tt", "ss", "ff"), order)}
+    figures["tt_cold"] = COLD_FIGURES
     print(f"corner figures {figures}")
     output = procedures(tmp_path, EVALUATE_STUBS + f"""
 set held {{0.7 0.69 {{fingers 1}}}}
@@ -320,25 +341,35 @@ foreach key {{gain_db gain_ms op1db thin side_dc_ma dc_ma fingers}} {{
 """)
     found = {line.split()[0]: float(line.split()[1]) for line in output.splitlines()}
     for key, worst in WORST_FIGURES.items():
-        assert found[key] == pytest.approx(worst), key
+        if key != "op1db":
+            assert found[key] == pytest.approx(worst), key
     assert found["dc_ma"] == pytest.approx(PATH_DC_MA)
     assert found["fingers"] == 56
+
+    # op1db at -40 C (ff and tt_cold) counts with its allowance
+    cold = float(procedures(tmp_path, "puts $budget(cold_op1db_allowance_db)"))
+    op1db = min(figures["tt"]["op1db"], figures["ss"]["op1db"], figures["ff"]["op1db"] + cold,
+                figures["tt_cold"]["op1db"] + cold)
+    print(f"op1db with the cold allowance of {cold} dB: hand {op1db}, evaluated {found['op1db']}")
+    assert found["op1db"] == pytest.approx(op1db)
 
 
 GOOD_CORNER = {"gain_db": 12.0, "gain_ms": 40.0, "op1db": 9.0, "thin": 1.1, "side_dc_ma": 11.0}
 
 
-@pytest.mark.parametrize("held, typical, slow, fast, reason", [
-    ("", GOOD_CORNER, GOOD_CORNER, GOOD_CORNER, "without a stack that holds VX at ss"),
-    ("0.7 0.69 {fingers 1}", None, GOOD_CORNER, GOOD_CORNER, "without a 1 dB point at tt"),
-    ("0.7 0.69 {fingers 1}", {**GOOD_CORNER, "op1db": 7.99}, GOOD_CORNER, GOOD_CORNER, "under the op1db limit at tt"),
-    ("0.7 0.69 {fingers 1}", GOOD_CORNER, None, GOOD_CORNER, "without a 1 dB point at ss"),
-    ("0.7 0.69 {fingers 1}", GOOD_CORNER, GOOD_CORNER, None, "without a 1 dB point at ff"),
-    ("0.7 0.69 {fingers 1}", {**GOOD_CORNER, "op1db": 8.01}, GOOD_CORNER, GOOD_CORNER, None),
+@pytest.mark.parametrize("held, typical, slow, fast, cold, reason", [
+    ("", GOOD_CORNER, GOOD_CORNER, GOOD_CORNER, GOOD_CORNER, "without a stack that holds VX at ss"),
+    ("0.7 0.69 {fingers 1}", None, GOOD_CORNER, GOOD_CORNER, GOOD_CORNER, "without a 1 dB point at tt"),
+    ("0.7 0.69 {fingers 1}", {**GOOD_CORNER, "op1db": 7.99}, GOOD_CORNER, GOOD_CORNER, GOOD_CORNER,
+     "under the op1db limit at tt"),
+    ("0.7 0.69 {fingers 1}", GOOD_CORNER, None, GOOD_CORNER, GOOD_CORNER, "without a 1 dB point at ss"),
+    ("0.7 0.69 {fingers 1}", GOOD_CORNER, GOOD_CORNER, None, GOOD_CORNER, "without a 1 dB point at ff"),
+    ("0.7 0.69 {fingers 1}", GOOD_CORNER, GOOD_CORNER, GOOD_CORNER, None, "without a 1 dB point at tt_cold"),
+    ("0.7 0.69 {fingers 1}", {**GOOD_CORNER, "op1db": 8.01}, GOOD_CORNER, GOOD_CORNER, GOOD_CORNER, None),
 ])
-def test_evaluate_refuses_an_array_by_its_reason(held, typical, slow, fast, reason, tmp_path):
+def test_evaluate_refuses_an_array_by_its_reason(held, typical, slow, fast, cold, reason, tmp_path):
     figures = {corner: "{}" if values is None else tcl_dict(values)
-               for corner, values in (("tt", typical), ("ss", slow), ("ff", fast))}
+               for corner, values in (("tt", typical), ("ss", slow), ("ff", fast), ("tt_cold", cold))}
     output = procedures(tmp_path, EVALUATE_STUBS + f"""
 set held {{{held}}}
 set figures {tcl_dict(figures)}
@@ -354,12 +385,59 @@ puts [array get rejected]
         assert tally == f"{{{reason}}} 1"
 
 
+def cold_allowance(folder):
+    output = procedures(folder, "puts $budget(cold_current_allowance_ma)")
+    print(f"cold current allowance {output.strip()} mA")
+    return float(output)
+
+
+# A cold side current half the cold allowance over the warm worst counts as that much more
+# path current, and one just under the warm worst counts as nothing
+@pytest.mark.parametrize("cold_side_over, order", [(0.3, (0, 1, 2)), (0.3, (2, 1, 0)), (-0.01, (0, 1, 2)),
+                                                   (-0.01, (1, 2, 0))])
+def test_evaluate_takes_the_cold_current_with_its_allowance(cold_side_over, order, tmp_path):
+    extra = cold_allowance(tmp_path)
+    figures = {corner: {key: values[position] for key, values in CORNER_FIGURES.items()}
+               for corner, position in zip(("tt", "ss", "ff"), order)}
+    warm_side = max(CORNER_FIGURES["side_dc_ma"])
+    cold_side = warm_side - extra / 2 + cold_side_over
+    figures["tt_cold"] = {**COLD_FIGURES, "side_dc_ma": cold_side}
+    output = procedures(tmp_path, EVALUATE_STUBS + f"""
+set held {{0.7 0.69 {{fingers 1}}}}
+set figures {tcl_dict({corner: tcl_dict(values) for corner, values in figures.items()})}
+puts [dict get [evaluate 6.0 1 8.0 137.5 200.0] dc_ma]
+""")
+    expected = PATH_DC_MA + 2 * max(cold_side_over, 0.0)
+    print(f"cold side {cold_side:.3f} mA against a warm worst of {warm_side} mA: path {output.strip()} mA, hand {expected:.4f} mA")
+    assert float(output) == pytest.approx(expected, abs=1e-6)
+
+
+# The cold corner's op1db with its allowance is the least when it falls under the warm worst by less
+# than the allowance's margin, and is passed over when the warm worst is lower
+@pytest.mark.parametrize("cold_op1db, expected", [(7.95, "cold"), (8.05, "ss")])
+def test_evaluate_takes_the_cold_op1db_with_its_allowance(cold_op1db, expected, tmp_path):
+    allowance = float(procedures(tmp_path, "puts $budget(cold_op1db_allowance_db)"))
+    figures = {corner: {key: values[position] for key, values in CORNER_FIGURES.items()}
+               for corner, position in zip(("tt", "ss", "ff"), (2, 1, 0))}
+    figures["tt_cold"] = {**COLD_FIGURES, "op1db": 8.5 - allowance + (cold_op1db - 8.0)}
+    output = procedures(tmp_path, EVALUATE_STUBS + f"""
+set held {{0.7 0.69 {{fingers 1}}}}
+set figures {tcl_dict({corner: tcl_dict(values) for corner, values in figures.items()})}
+puts [dict get [evaluate 6.0 1 8.0 137.5 200.0] op1db]
+""")
+    warm = figures["ss"]["op1db"]
+    cold = figures["tt_cold"]["op1db"] + allowance
+    print(f"ss {warm} dBm, tt_cold {figures['tt_cold']['op1db']:.3f} dBm and {cold:.3f} dBm with its allowance: {output.strip()}")
+    assert warm == 8.5
+    assert float(output) == pytest.approx(cold if expected == "cold" else warm)
+
+
 def allowances(folder):
     """The sizing's allowances for its estimates: op1db in dB and the path current in mA."""
     output = procedures(folder, "puts [list $budget(op1db_allowance_db) $budget(current_allowance_ma)]")
     op1db, current = map(float, output.split())
     print(f"allowances: op1db {op1db} dB, current {current} mA")
-    assert 0 <= op1db < 1.0 and 0 <= current < 1.5
+    assert 0 <= op1db < 1.0 and 0 <= current < 2.0
     return op1db, current
 
 
@@ -583,7 +661,7 @@ def fingers_table():
 def drives(sized, fingers_table):
     folder, output = sized
     found = {}
-    for corner in ("tt", "ss", "ff"):
+    for corner in ("tt", "ss", "ff", "tt_cold"):
         values = printed(output, rf"drive at {corner}: VB ([\d.]+) V, VCG ([\d.]+) V, VX ([\d.]+) V, 1 dB at ([\d.]+) V peak; "
                                  r"3 dB past it gate (-?[\d.]+) V to ([\d.]+) V, VX ([\d.]+) V to ([\d.]+) V")
         found[corner] = dict(zip(("vb", "vcg", "vx", "amplitude", "gate_low", "gate_high", "vx_at_gate_low",
@@ -605,7 +683,7 @@ def fundamental(gates, currents, bias, amplitude):
     return 2 * np.mean(current * np.cos(phase))
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "tt_cold"])
 def test_drive_follows_the_table(corner, drives, chosen, fingers_table):
     drive = drives[corner]
     win, wc = chosen["win"], chosen["wc"]
@@ -713,7 +791,7 @@ def test_bias_loop_phase_margin(sized, drives, chosen, fingers_table):
 def test_follower_gate_capacitance(sized, fingers_table):
     folder, output = sized
     text, where = hand.read_params(PARAMS), str(PARAMS)
-    stack_ua, vcasc, follower_gate = printed(output, r"stack at ([\d.]+) uA: .* thick diode to VCASC ([\d.]+) V, "
+    stack_ua, vcasc, follower_gate = printed(output, r"stack at ([\d.]+) uA: .* to VCASC ([\d.]+) V, "
                                                      r"matched follower to ([\d.]+) V")
     matched, finger_w, vcg_fingers = printed(output, r"followers in their own p-wells: matched (\d+) x ([\d.]+)/[\d.]+ um, "
                                                      r"VCG (\d+) x")
@@ -732,6 +810,41 @@ def test_follower_gate_capacitance(sized, fingers_table):
     decap = mim_pf(*(float(hand.entry(text, ("bias", "vfg_decap", key), where)) for key in ("w", "l", "count")))
     assert decap_pf == pytest.approx(decap, abs=0.005)
     assert 4 * cgs <= decap < 1.2 * 4 * cgs
+
+
+def stack_node(fingers_table, corner, cascode_width, finger_ua, vcasc):
+    """VX under a cascode whose gate sits at VCASC, carrying one finger's quiescent current."""
+    vx = vcasc - 1.2
+    for step in range(8):
+        vx = vcasc - fingers_table.gate(corner, "cascode", cascode_width, vx, finger_ua)
+    return vx
+
+
+def test_stack_from_the_table(sized, drives, chosen, fingers_table, tmp_path):
+    folder, output = sized
+    stack_ua, count, width, length, diode, resistor, stack_l, vcasc = printed(
+        output, r"stack at ([\d.]+) uA: thick diode of (\d+) x ([\d.]+)/([\d.]+) um at ([\d.]+) V, then ([\d.]+) ohm "
+                r"\(l ([\d.]+) um\) to VCASC ([\d.]+) V")
+    head, per_um = script_values(tmp_path, "poly(head_ohm)", "poly(ohm_per_um)")
+    assert width in fingers_table.widths("stack")
+
+    # The diode's Vgs at its share of the stack current, then the resistor's drop
+    hand_diode = fingers_table.gate("tt", "stack", width, 0.0, stack_ua / count)
+    print(f"hand: diode {hand_diode:.4f} V, VCASC {hand_diode + stack_ua * 1e-6 * resistor:.4f} V; printed {diode} V and {vcasc} V")
+    assert diode == pytest.approx(hand_diode, abs=0.003)
+    assert vcasc == pytest.approx(diode + stack_ua * 1e-6 * resistor, abs=0.002)
+    assert vcasc == pytest.approx(drives["tt"]["vcg"], abs=0.002)
+    assert 0 <= head + per_um * stack_l - resistor < per_um * 0.01 + 1.0
+
+    # VX at each corner follows the diode and the cascode of the table, and falls when cold
+    vx = {}
+    for corner in ("tt", "ss", "ff", "tt_cold"):
+        corner_vcasc = fingers_table.gate(corner, "stack", width, 0.0, stack_ua / count) + stack_ua * 1e-6 * resistor
+        vx[corner] = stack_node(fingers_table, corner, chosen["wc"], chosen["finger_ua"], corner_vcasc)
+        print(f"{corner}: hand VCASC {corner_vcasc:.4f} V, VX {vx[corner]:.4f} V; printed VX {drives[corner]['vx']} V")
+        assert drives[corner]["vcg"] == pytest.approx(corner_vcasc, abs=0.003)
+        assert drives[corner]["vx"] == pytest.approx(vx[corner], abs=0.005)
+    assert vx["tt_cold"] < vx["tt"] < vx["ss"]
 
 
 def test_input_capacitance_with_the_miller_factor(sized, drives, chosen, fingers_table):

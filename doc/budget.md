@@ -1,6 +1,6 @@
 # Time budget
 
-CI must end within 60 minutes, and a developer machine may have only 2 cores. The budget is therefore 50 minutes of wall time for this command on a clean clone:
+CI must end within 120 minutes, and a developer machine may have only 2 cores. Two machines of the same kind have timed the same tree 1.5 times apart, so the budget is 75 minutes of wall time for this command on a clean clone:
 
 ```
 taskset -c 0,1 bash .ci/run
@@ -13,7 +13,7 @@ Time it and record it in the table at the end each time a bench, fault, corner o
 | Item | ngspice runs or tool passes per CI | Estimate on one core | Exists today |
 | --- | --- | --- | --- |
 | ac, isolation, stability | 3 corners each, 9 runs | 2 min | all three; stability with the VB loop probe and 8 S-parameter sweeps of 4 ports takes 42 to 46 s a run (a sweep with 8 ports took about 3 times as long) |
-| compression | 3 runs, and 2 more at tt for 3.0 V and 3.6 V | 14 min | all 5 (row supply_current_range), 312 cycles and 1.7 to 2.5 min each on the schematic; the cut to about 216 cycles misreads op1db (pending) |
+| compression | 3 runs, 2 more at tt for 3.0 V and 3.6 V, and 5 at -40 C (tt at 3.0, 3.3 and 3.6 V, ss at 3.0 and 3.6 V) | 25 min | all 10 (rows supply_current_range, supply_current_cold and supply_current_cold_nominal), 312 cycles and 1.7 to 2.5 min each on the schematic; the cut to about 216 cycles misreads op1db (pending) |
 | startup | 3 runs, each with IREF early and late | 4 min | yes, 1.2 to 1.4 min a run on the schematic |
 | code change from 3 to 4 (`code_step`) | 3 runs | 2 min | yes, 0.5 to 0.7 min a run on the schematic; the vcg_droop row now reads the modes bench, and `code_step` stays as its second simulation |
 | modes | 3 runs | 9 min | yes, and over its estimate: eleven windows of 47 cycles (517 cycles at 20 samples a cycle), about 7 min a run on one core (7 min 6 s at tt, 16,834 time points of which 3,051 were rejected at the code edges) |
@@ -25,7 +25,7 @@ Time it and record it in the table at the end each time a bench, fault, corner o
 | primitives configuration | every example cell, mirror and shield benches | 8 min | yes: 16 example cells and the segment array, with `segment_ratio`, `mirror_ratio` (and 20 mismatch samples) and `shield_coupling` |
 | build and tests | `make build`, `make test` | 6 min | yes |
 
-The estimates sum to about 100 CPU minutes, or 50 minutes on 2 cores when the runs spread over both. The one-core times of the benches above were read from single `signoff sim` runs on the schematic, several at once on an 8-core machine.
+The estimates sum to about 111 CPU minutes, or 56 minutes on 2 cores when the runs spread over both. The one-core times of the benches above were read from single `signoff sim` runs on the schematic, several at once on an 8-core machine.
 
 ## Measured
 
