@@ -41,3 +41,4 @@ Each row is one timed run of `taskset -c 0,1 bash .ci/run` on a clean clone with
 | Cascoded bias and native VCG followers | 12 min 42 s | as above with 800 tests (the build, schematic, sizing and hand-check cases of the repairs), the `bias_headroom` figure in `ac`, and `compression` at 5 points (tt, ss, ff and tt with 3.0 V and 3.6 V for row supply_current_range) with a 312-cycle ladder; the `driver_pair` spec check took 594 s |
 | Mode decoder and modes bench | 57 min 22 s | as above with 867 tests (the decoder testbench, its cosimulation build and the modes bench on a stand-in block among them, 9 min in all), the `modes` bench at 3 corners in place of `code_step` (the `driver_pair` spec check took 2102 s) and the swapped-enable fault, 3 more `modes` runs (684 s). Other simulations ran on cores 2 to 7 of the same machine for the whole run, and every step took longer than on an idle machine: the tests took 9 min against 5.6 min alone. The run is over the 50-minute budget |
 | Junction areas, measured output capacitance and S parameters in stability | 42 min 29 s | as above with 955 tests (5.4 min, the junction, output capacitance and stability tests among them), the stability bench with 8 S-parameter sweeps a corner, the `driver_pair` spec check in 1560 s and the swapped-enable fault in 586 s, on a machine with nothing else running |
+| VCASC stack whose VX falls when cold | 27 min 26 s | as above with 969 tests (3.3 min), the thick-diode VCASC stack, and `compression` at 10 points, 5 of them at -40 C for rows supply_current_cold and supply_current_cold_nominal; the `driver_pair` spec check took 1114 s and the swapped-enable fault 280 s, on a machine with nothing else running on the two cores of the run |
