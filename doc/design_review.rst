@@ -56,7 +56,7 @@ Unless a row names another run, its figures come from ``signoff run signoff/driv
    * - B1
      - The time budget was set on 8 cores
      - ``doc/budget.md`` with the timed 2-core run, renewed whenever a bench, fault, corner or sample count is added.
-     - Open. ``doc/budget.md`` holds the 50-minute budget, the run-count table and the timed 2-core runs. The last took 42 min 29 s with nothing else running on the machine (57 min 22 s for the run before, with other simulations beside it). It holds the ac, isolation, compression, stability, start-up and modes benches at 3 corners and the swapped-enable fault, but not the mismatch bench, the other faults or the layout of the block, and the modes bench alone costs about 7 min a run against 3 planned.
+     - Open. ``doc/budget.md`` holds the 75-minute budget, the run-count table and the timed 2-core runs. The last took 27 min 26 s, with compression at 10 points (42 min 29 s for the run before it on another day, with 5). It holds the ac, isolation, compression, stability, start-up and modes benches at 3 corners and the swapped-enable fault, but not the mismatch bench, the other faults or the layout of the block, and the modes bench alone costs about 7 min a run against 3 planned.
    * - B2
      - The modes transient overruns
      - The modes bench time per run in ``doc/budget.md``, and the swapped-enable fault caught by the ten windows.
