@@ -4,7 +4,7 @@ Lortile is a Magic Tcl library of matched layout primitives for the SKY130 PDK, 
 
 The library, the Tcl package `lortile`, draws device rows, interdigitated and common-centroid arrays, cascode stacks and mirrors, tap rings, shield strips and passives by painting layers in Magic. Every width, spacing and enclosure comes from one rule table keyed by the SKY130 rule names, and every cell is written with a SPICE subcircuit of exactly the devices that were drawn.
 
-The driver pair has two paths. Each path is a pseudo-differential cascode stage whose sides hold three segments of weight 1, 2 and 4, switched by their own enables, so the two paths together have 64 modes. The library is signed off on one example cell of every primitive, and the block on its own specification.
+The driver pair has two paths. Each path is a pseudo-differential cascode stage whose sides hold three segments of weight 1, 2 and 4, switched by their own enables, so the two paths together have 64 modes. The enables EN_A0 to EN_B2 are 3.3 V CMOS inputs, active high, that swing from VSS to VDD. A lower high level, such as that of 1.8 V logic, leaves the enable drivers conducting and adds to the supply current. The library is signed off on one example cell of every primitive, and the block on its own specification.
 
 ## Getting started
 
