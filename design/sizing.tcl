@@ -824,7 +824,8 @@ proc search {gain_load {held {}}} {
                     continue
                 }
                 for {set step [expr {int(ceil($low_ua / 12.5))}]} {12.5 * $step <= $high_ua} {incr step} {
-                    if {$held ne "" && [list $win $fingers $wc [expr {12.5 * $step}]] != $held} {
+                    if {$held ne "" && !([lindex $held 0] == $win && [lindex $held 1] == $fingers
+                            && [lindex $held 2] == $wc && [lindex $held 3] == 12.5 * $step)} {
                         continue
                     }
                     set kept [walk_vx $win $multiple $wc [expr {12.5 * $step}] $gain_load]

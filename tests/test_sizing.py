@@ -347,7 +347,7 @@ foreach key {{gain_db gain_ms op1db thin side_dc_ma dc_ma fingers}} {{
     assert found["fingers"] == 56
 
     # op1db at -40 C (ff and tt_cold) counts with its allowance
-    cold = float(procedures(tmp_path, "puts $budget(cold_op1db_allowance_db)"))
+    cold, = script_values(tmp_path, "budget(cold_op1db_allowance_db)")
     op1db = min(figures["tt"]["op1db"], figures["ss"]["op1db"], figures["ff"]["op1db"] + cold,
                 figures["tt_cold"]["op1db"] + cold)
     print(f"op1db with the cold allowance of {cold} dB: hand {op1db}, evaluated {found['op1db']}")
@@ -385,18 +385,12 @@ puts [array get rejected]
         assert tally == f"{{{reason}}} 1"
 
 
-def cold_allowance(folder):
-    output = procedures(folder, "puts $budget(cold_current_allowance_ma)")
-    print(f"cold current allowance {output.strip()} mA")
-    return float(output)
-
-
 # A cold side current half the cold allowance over the warm worst counts as that much more
 # path current, and one just under the warm worst counts as nothing
 @pytest.mark.parametrize("cold_side_over, order", [(0.3, (0, 1, 2)), (0.3, (2, 1, 0)), (-0.01, (0, 1, 2)),
                                                    (-0.01, (1, 2, 0))])
 def test_evaluate_takes_the_cold_current_with_its_allowance(cold_side_over, order, tmp_path):
-    extra = cold_allowance(tmp_path)
+    extra, = script_values(tmp_path, "budget(cold_current_allowance_ma)")
     figures = {corner: {key: values[position] for key, values in CORNER_FIGURES.items()}
                for corner, position in zip(("tt", "ss", "ff"), order)}
     warm_side = max(CORNER_FIGURES["side_dc_ma"])
@@ -416,7 +410,7 @@ puts [dict get [evaluate 6.0 1 8.0 137.5 200.0] dc_ma]
 # than the allowance's margin, and is passed over when the warm worst is lower
 @pytest.mark.parametrize("cold_op1db, expected", [(7.95, "cold"), (8.05, "ss")])
 def test_evaluate_takes_the_cold_op1db_with_its_allowance(cold_op1db, expected, tmp_path):
-    allowance = float(procedures(tmp_path, "puts $budget(cold_op1db_allowance_db)"))
+    allowance, = script_values(tmp_path, "budget(cold_op1db_allowance_db)")
     figures = {corner: {key: values[position] for key, values in CORNER_FIGURES.items()}
                for corner, position in zip(("tt", "ss", "ff"), (2, 1, 0))}
     figures["tt_cold"] = {**COLD_FIGURES, "op1db": 8.5 - allowance + (cold_op1db - 8.0)}
